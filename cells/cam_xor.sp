@@ -1,0 +1,26 @@
+* ---------------------------------------------------------------------------
+* cam_xor.sp    segment-2 CAM cell, XOR compare, M2 pull-down
+* ---------------------------------------------------------------------------
+
+.subckt cam_xor BL BLB WL SL SLB M2 TAIL VDD VSS
+
+* storage
+XPUL D  DB VDD VDD sg13_lv_pmos w=0.15u l=0.13u   $ minimum pull-up, write needs no fight margin
+XPUR DB D  VDD VDD sg13_lv_pmos w=0.15u l=0.13u
+XPDL D  DB VSS VSS sg13_lv_nmos w=0.30u l=0.13u   $ holds D while the access device is off
+XPDR DB D  VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XAXL BL WL D   VSS sg13_lv_nmos w=0.30u l=0.13u   $ write-only port, so no read ratio to keep; 2x the pull-up
+XAXR BLB WL DB VSS sg13_lv_nmos w=0.30u l=0.13u
+
+* XOR compare: C = D ? SLB : SL
+XTSN SL  DB C VSS sg13_lv_nmos w=0.15u l=0.13u    $ minimum, the gate load of one pull-down only
+XTSP SL  D  C VDD sg13_lv_pmos w=0.15u l=0.13u
+XTBN SLB D  C VSS sg13_lv_nmos w=0.15u l=0.13u
+XTBP SLB DB C VDD sg13_lv_pmos w=0.15u l=0.13u
+
+* M2 pull-down
+* Narrow and longer than minimum: twelve of these leak from M2 at ff_hot, and
+* the late-evaluate replica, not this device, sets the race margin.
+XPDN M2 C TAIL VSS sg13_lv_nmos w=0.20u l=0.18u
+
+.ends cam_xor
