@@ -5,7 +5,9 @@
 * The loads of the 14 words that are not simulated were taken from the charge
 * that one cam_word draws on each line at tt, with half its compare gates on.
 
-.subckt column_rig CLK
+* Supplies come first: ngspice binds a port at position 100 or later wrongly
+* when its name is also a parameter (VDD against {vdd}); see doc/failures.
+.subckt column_rig VDD VSS CLK
 + KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15
 + WE A0 A1 A2 A3
 + DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
@@ -14,7 +16,6 @@
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ VDD VSS
 
 * clock and decode
 XPRE CLK PRE LCK WLP VDD VSS pre_driver
@@ -143,7 +144,7 @@ CLBB15 BLB15 VSS 14f
 * ---------------------------------------------------------------------------
 * pin: 50 ohm source with 50 ps edges, up to three levels
 
-.subckt pin OUT VSS v0=0 v1=0 v2=0 t1=1n t2=1n
+.subckt pin OUT VSS v0=0 v1=0 v2=0 t1=1n t2=2n
 VS SRC VSS PWL(0 {v0} {t1} {v0} {t1+50p} {v1} {t2} {v1} {t2+50p} {v2})
 RS SRC OUT 50
 .ends pin

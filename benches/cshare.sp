@@ -1,0 +1,124 @@
+abecam charge sharing, chain emptied by the previous search
+
+* ---------------------------------------------------------------------------
+* cshare.sp    segment-1 charge sharing at the setup limit
+* ---------------------------------------------------------------------------
+
+.include column_rig.sp
+.include ../cells/cam_word.sp
+
+.param vdd=1.2
+.option method=gear reltol=1e-4
+
+* supply and clock
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+XCLK CLK VSS pin v0=0 v1={vdd} v2=0 t1=2.5n t2=5n
+
+* key: A5CB in the previous search, A5C2 at the setup limit, 1.0 ns before CLK rises
+XK0  KEY0  VSS pin v0={vdd} v1=0 v2=0 t1=1.5n t2=9n
+XK1  KEY1  VSS pin v0={vdd} v1={vdd} v2={vdd} t1=1.5n t2=9n
+XK2  KEY2  VSS pin v0=0 v1=0 v2=0 t1=1.5n t2=9n
+XK3  KEY3  VSS pin v0={vdd} v1=0 v2=0 t1=1.5n t2=9n
+XK4  KEY4  VSS pin v0=0 v1=0 v2=0 t1=1.5n t2=9n
+XK5  KEY5  VSS pin v0=0 v1=0 v2=0 t1=1.5n t2=9n
+XK6  KEY6  VSS pin v0={vdd} v1={vdd} v2={vdd} t1=1.5n t2=9n
+XK7  KEY7  VSS pin v0={vdd} v1={vdd} v2={vdd} t1=1.5n t2=9n
+XK8  KEY8  VSS pin v0={vdd} v1={vdd} v2={vdd} t1=1.5n t2=9n
+XK9  KEY9  VSS pin v0=0 v1=0 v2=0 t1=1.5n t2=9n
+XK10 KEY10 VSS pin v0={vdd} v1={vdd} v2={vdd} t1=1.5n t2=9n
+XK11 KEY11 VSS pin v0=0 v1=0 v2=0 t1=1.5n t2=9n
+XK12 KEY12 VSS pin v0=0 v1=0 v2=0 t1=1.5n t2=9n
+XK13 KEY13 VSS pin v0={vdd} v1={vdd} v2={vdd} t1=1.5n t2=9n
+XK14 KEY14 VSS pin v0=0 v1=0 v2=0 t1=1.5n t2=9n
+XK15 KEY15 VSS pin v0={vdd} v1={vdd} v2={vdd} t1=1.5n t2=9n
+
+* write port idle
+XWE WE VSS pin
+XA0 A0 VSS pin
+XA1 A1 VSS pin
+XA2 A2 VSS pin
+XA3 A3 VSS pin
+XD0  DIN0  VSS pin
+XD1  DIN1  VSS pin
+XD2  DIN2  VSS pin
+XD3  DIN3  VSS pin
+XD4  DIN4  VSS pin
+XD5  DIN5  VSS pin
+XD6  DIN6  VSS pin
+XD7  DIN7  VSS pin
+XD8  DIN8  VSS pin
+XD9  DIN9  VSS pin
+XD10 DIN10 VSS pin
+XD11 DIN11 VSS pin
+XD12 DIN12 VSS pin
+XD13 DIN13 VSS pin
+XD14 DIN14 VSS pin
+XD15 DIN15 VSS pin
+
+* drivers and the other words
+XRIG VDD VSS CLK
++ KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15
++ WE A0 A1 A2 A3
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ PRE LCK WL0 WL1
++ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
++ SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
++ column_rig
+
+* charge-sharing word A5C3, missing only in bit 0 next to N1; hit word A5C2
+XCS BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0
++ SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
++ SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
++ PRE LCK MATCH_CS VDD VSS cam_word
+XHIT BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL1
++ SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
++ SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
++ PRE LCK MATCH_HIT VDD VSS cam_word
+CMC MATCH_CS VSS 5f             $ output routing and a flip-flop input
+CMH MATCH_HIT VSS 5f
+
+.ic v(xcs.xb0.d)={vdd} v(xcs.xb0.db)=0 v(xcs.xb1.d)={vdd} v(xcs.xb1.db)=0 v(xcs.xb2.d)=0 v(xcs.xb2.db)={vdd} v(xcs.xb3.d)=0 v(xcs.xb3.db)={vdd}
++ v(xcs.xb4.d)=0 v(xcs.xb4.db)={vdd} v(xcs.xb5.d)=0 v(xcs.xb5.db)={vdd} v(xcs.xb6.d)={vdd} v(xcs.xb6.db)=0 v(xcs.xb7.d)={vdd} v(xcs.xb7.db)=0
++ v(xcs.xb8.d)={vdd} v(xcs.xb8.db)=0 v(xcs.xb9.d)=0 v(xcs.xb9.db)={vdd} v(xcs.xb10.d)={vdd} v(xcs.xb10.db)=0 v(xcs.xb11.d)=0 v(xcs.xb11.db)={vdd}
++ v(xcs.xb12.d)=0 v(xcs.xb12.db)={vdd} v(xcs.xb13.d)={vdd} v(xcs.xb13.db)=0 v(xcs.xb14.d)=0 v(xcs.xb14.db)={vdd} v(xcs.xb15.d)={vdd} v(xcs.xb15.db)=0
+.ic v(xhit.xb0.d)=0 v(xhit.xb0.db)={vdd} v(xhit.xb1.d)={vdd} v(xhit.xb1.db)=0 v(xhit.xb2.d)=0 v(xhit.xb2.db)={vdd} v(xhit.xb3.d)=0 v(xhit.xb3.db)={vdd}
++ v(xhit.xb4.d)=0 v(xhit.xb4.db)={vdd} v(xhit.xb5.d)=0 v(xhit.xb5.db)={vdd} v(xhit.xb6.d)={vdd} v(xhit.xb6.db)=0 v(xhit.xb7.d)={vdd} v(xhit.xb7.db)=0
++ v(xhit.xb8.d)={vdd} v(xhit.xb8.db)=0 v(xhit.xb9.d)=0 v(xhit.xb9.db)={vdd} v(xhit.xb10.d)={vdd} v(xhit.xb10.db)=0 v(xhit.xb11.d)=0 v(xhit.xb11.db)={vdd}
++ v(xhit.xb12.d)=0 v(xhit.xb12.db)={vdd} v(xhit.xb13.d)={vdd} v(xhit.xb13.db)=0 v(xhit.xb14.d)=0 v(xhit.xb14.db)={vdd} v(xhit.xb15.d)={vdd} v(xhit.xb15.db)=0
+
+* chain left by the previous search
+* Under A5CB bit 3 blocks M1 while N1 drained the three lower chain nodes and
+* FOOT; precharge never reaches them, so they start empty instead of from a
+* simulated first cycle.
+.ic v(xcs.c2)=0 v(xcs.c1)=0 v(xcs.c0)=0 v(xcs.foot)=0 v(xhit.foot)=0
+
+.tran 5p 5.4n
+.save v(clk) v(lck) v(xcs.ml) v(xcs.m1) v(xcs.xctrl.m1b) v(xhit.m2) v(match_cs) v(match_hit)
+
+* clock and latch close
+.meas tran t_clk   when v(clk)='0.5*vdd' rise=1 from=2.3n to=2.8n
+.meas tran t_close when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
+
+* held lines, from CLK rising until the latch closes
+* The minimum runs to 5.4 ns, past the close, so each line is lifted to VDD
+* once LCK has fallen; a fixed window would end early at the slow corners.
+.meas tran cs_ml_min  min par('v(xcs.ml)  + (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
+.meas tran hit_m2_min min par('v(xhit.m2) + (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
+.meas tran ml_min_frac param='min(cs_ml_min, hit_m2_min)/vdd'
+
+* M1 against its inverter
+.meas tran cs_m1_min  min par('v(xcs.m1) + (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
+.meas tran cs_m1b_max max par('v(xcs.xctrl.m1b) - (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
+.meas tran cs_m1_min_frac  param='cs_m1_min/vdd'
+.meas tran cs_m1b_max_frac param='cs_m1b_max/vdd'
+
+* latched outputs at close
+.meas tran cs_match  find v(match_cs)  when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
+.meas tran hit_match find v(match_hit) when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
+
+.end

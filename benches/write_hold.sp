@@ -1,0 +1,194 @@
+abecam back-to-back writes with inputs switching at CLK falling
+* ---------------------------------------------------------------------------
+* write_hold.sp    zero-hold writes of two words, then a search
+* ---------------------------------------------------------------------------
+
+.include column_rig.sp
+.include ../cells/cam_word.sp
+
+.param vdd=1.2
+.option method=gear reltol=1e-4
+
+* supply and clock
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+
+* A pin holds two edges, so each clock pulse has its own pin, in series.
+XCLK1 CLK  CLK2 pin v0=0 v1={vdd} v2=0 t1=2.5n t2=5n
+XCLK2 CLK2 CLK3 pin v0=0 v1={vdd} v2=0 t1=7.5n t2=10n
+XCLK3 CLK3 VSS  pin v0=0 v1={vdd} v2=0 t1=12.5n t2=15n
+
+* Every input switches as CLK starts to fall, with no hold time, as the
+* self-test sequencer drives them.
+
+* writes: A5C3 into address 0, then 5A3C into address 1
+XWE WE VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
+XA0 A0 VSS pin v0=0 v1={vdd} v2={vdd} t1=5n t2=20n
+XA1 A1 VSS pin
+XA2 A2 VSS pin
+XA3 A3 VSS pin
+XD0   DIN0   VSS pin v0={vdd} v1=0 v2=0 t1=5n t2=20n
+XD1   DIN1   VSS pin v0={vdd} v1=0 v2=0 t1=5n t2=20n
+XD2   DIN2   VSS pin v0=0 v1={vdd} v2={vdd} t1=5n t2=20n
+XD3   DIN3   VSS pin v0=0 v1={vdd} v2={vdd} t1=5n t2=20n
+XD4   DIN4   VSS pin v0=0 v1={vdd} v2={vdd} t1=5n t2=20n
+XD5   DIN5   VSS pin v0=0 v1={vdd} v2={vdd} t1=5n t2=20n
+XD6   DIN6   VSS pin v0={vdd} v1=0 v2=0 t1=5n t2=20n
+XD7   DIN7   VSS pin v0={vdd} v1=0 v2=0 t1=5n t2=20n
+XD8   DIN8   VSS pin v0={vdd} v1=0 v2=0 t1=5n t2=20n
+XD9   DIN9   VSS pin v0=0 v1={vdd} v2={vdd} t1=5n t2=20n
+XD10  DIN10  VSS pin v0={vdd} v1=0 v2=0 t1=5n t2=20n
+XD11  DIN11  VSS pin v0=0 v1={vdd} v2={vdd} t1=5n t2=20n
+XD12  DIN12  VSS pin v0=0 v1={vdd} v2={vdd} t1=5n t2=20n
+XD13  DIN13  VSS pin v0={vdd} v1=0 v2=0 t1=5n t2=20n
+XD14  DIN14  VSS pin v0=0 v1={vdd} v2={vdd} t1=5n t2=20n
+XD15  DIN15  VSS pin v0={vdd} v1=0 v2=0 t1=5n t2=20n
+
+* search of A5C3 in the third cycle
+XK0   KEY0   VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
+XK1   KEY1   VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
+XK2   KEY2   VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
+XK3   KEY3   VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
+XK4   KEY4   VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
+XK5   KEY5   VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
+XK6   KEY6   VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
+XK7   KEY7   VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
+XK8   KEY8   VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
+XK9   KEY9   VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
+XK10  KEY10  VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
+XK11  KEY11  VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
+XK12  KEY12  VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
+XK13  KEY13  VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
+XK14  KEY14  VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
+XK15  KEY15  VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
+
+* drivers and the other words
+XRIG VDD VSS CLK
++ KEY0 KEY1 KEY2 KEY3 KEY4 KEY5 KEY6 KEY7 KEY8 KEY9 KEY10 KEY11 KEY12 KEY13 KEY14 KEY15
++ WE A0 A1 A2 A3
++ DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15
++ PRE LCK WL0 WL1
++ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
++ SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
++ column_rig
+
+* word A at address 0 holds 5A3C, word B at address 1 holds A5C3
+XA BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0
++ SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
++ SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
++ PRE LCK MATCH_A VDD VSS cam_word
+XB BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL1
++ SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
++ SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
++ PRE LCK MATCH_B VDD VSS cam_word
+CMA MATCH_A VSS 5f              $ output routing and a flip-flop input
+CMB MATCH_B VSS 5f
+
+.ic v(xa.xb0.d)=0 v(xa.xb0.db)={vdd} v(xa.xb1.d)=0 v(xa.xb1.db)={vdd} v(xa.xb2.d)={vdd} v(xa.xb2.db)=0 v(xa.xb3.d)={vdd} v(xa.xb3.db)=0
++ v(xa.xb4.d)={vdd} v(xa.xb4.db)=0 v(xa.xb5.d)={vdd} v(xa.xb5.db)=0 v(xa.xb6.d)=0 v(xa.xb6.db)={vdd} v(xa.xb7.d)=0 v(xa.xb7.db)={vdd}
++ v(xa.xb8.d)=0 v(xa.xb8.db)={vdd} v(xa.xb9.d)={vdd} v(xa.xb9.db)=0 v(xa.xb10.d)=0 v(xa.xb10.db)={vdd} v(xa.xb11.d)={vdd} v(xa.xb11.db)=0
++ v(xa.xb12.d)={vdd} v(xa.xb12.db)=0 v(xa.xb13.d)=0 v(xa.xb13.db)={vdd} v(xa.xb14.d)={vdd} v(xa.xb14.db)=0 v(xa.xb15.d)=0 v(xa.xb15.db)={vdd}
+.ic v(xb.xb0.d)={vdd} v(xb.xb0.db)=0 v(xb.xb1.d)={vdd} v(xb.xb1.db)=0 v(xb.xb2.d)=0 v(xb.xb2.db)={vdd} v(xb.xb3.d)=0 v(xb.xb3.db)={vdd}
++ v(xb.xb4.d)=0 v(xb.xb4.db)={vdd} v(xb.xb5.d)=0 v(xb.xb5.db)={vdd} v(xb.xb6.d)={vdd} v(xb.xb6.db)=0 v(xb.xb7.d)={vdd} v(xb.xb7.db)=0
++ v(xb.xb8.d)={vdd} v(xb.xb8.db)=0 v(xb.xb9.d)=0 v(xb.xb9.db)={vdd} v(xb.xb10.d)={vdd} v(xb.xb10.db)=0 v(xb.xb11.d)=0 v(xb.xb11.db)={vdd}
++ v(xb.xb12.d)=0 v(xb.xb12.db)={vdd} v(xb.xb13.d)={vdd} v(xb.xb13.db)=0 v(xb.xb14.d)=0 v(xb.xb14.db)={vdd} v(xb.xb15.d)={vdd} v(xb.xb15.db)=0
+
+* Steps of up to 20 ps keep the run short; edge times move by less than 10 ps.
+.tran 20p 15.4n
+.save v(clk) v(lck) v(wl0) v(wl1) v(match_a) v(match_b)
+
+* word-line pulses against CLK falling at the pin
+.meas tran t_clk_fall1 when v(clk)='0.5*vdd' fall=1 from=4.9n to=5.2n
+.meas tran t_clk_fall2 when v(clk)='0.5*vdd' fall=1 from=9.9n to=10.2n
+.meas tran t_wl0_rise when v(wl0)='0.5*vdd' rise=1 from=2.5n to=5.5n
+.meas tran t_wl0_fall when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran t_wl1_rise when v(wl1)='0.5*vdd' rise=1 from=7.5n to=10.5n
+.meas tran t_wl1_fall when v(wl1)='0.5*vdd' fall=1 from=7.5n to=12.5n
+.meas tran wl0_width_ns param='(t_wl0_fall - t_wl0_rise)*1e9'
+.meas tran wl1_width_ns param='(t_wl1_fall - t_wl1_rise)*1e9'
+.meas tran wl0_end_to_clk_ns param='(t_clk_fall1 - t_wl0_fall)*1e9'
+.meas tran wl1_end_to_clk_ns param='(t_clk_fall2 - t_wl1_fall)*1e9'
+.meas tran wl_end_to_clk_ns param='min(wl0_end_to_clk_ns, wl1_end_to_clk_ns)'
+.meas tran wl0_at_clk_fall_frac find par('v(wl0)/vdd') at=5.025n
+.meas tran wl1_early_max_frac max par('v(wl1)/vdd') from=4.9n to=7.4n
+
+* word A while the inputs switch to word B, correct side positive
+.meas tran dip0  min par('v(xa.xb0.d)-v(xa.xb0.db)') from=4.9n to=7.4n
+.meas tran dip1  min par('v(xa.xb1.d)-v(xa.xb1.db)') from=4.9n to=7.4n
+.meas tran dip2  min par('v(xa.xb2.db)-v(xa.xb2.d)') from=4.9n to=7.4n
+.meas tran dip3  min par('v(xa.xb3.db)-v(xa.xb3.d)') from=4.9n to=7.4n
+.meas tran dip4  min par('v(xa.xb4.db)-v(xa.xb4.d)') from=4.9n to=7.4n
+.meas tran dip5  min par('v(xa.xb5.db)-v(xa.xb5.d)') from=4.9n to=7.4n
+.meas tran dip6  min par('v(xa.xb6.d)-v(xa.xb6.db)') from=4.9n to=7.4n
+.meas tran dip7  min par('v(xa.xb7.d)-v(xa.xb7.db)') from=4.9n to=7.4n
+.meas tran dip8  min par('v(xa.xb8.d)-v(xa.xb8.db)') from=4.9n to=7.4n
+.meas tran dip9  min par('v(xa.xb9.db)-v(xa.xb9.d)') from=4.9n to=7.4n
+.meas tran dip10 min par('v(xa.xb10.d)-v(xa.xb10.db)') from=4.9n to=7.4n
+.meas tran dip11 min par('v(xa.xb11.db)-v(xa.xb11.d)') from=4.9n to=7.4n
+.meas tran dip12 min par('v(xa.xb12.db)-v(xa.xb12.d)') from=4.9n to=7.4n
+.meas tran dip13 min par('v(xa.xb13.d)-v(xa.xb13.db)') from=4.9n to=7.4n
+.meas tran dip14 min par('v(xa.xb14.db)-v(xa.xb14.d)') from=4.9n to=7.4n
+.meas tran dip15 min par('v(xa.xb15.d)-v(xa.xb15.db)') from=4.9n to=7.4n
+
+* both words before the search
+.meas tran a0  find par('v(xa.xb0.d)-v(xa.xb0.db)') at=12.4n
+.meas tran a1  find par('v(xa.xb1.d)-v(xa.xb1.db)') at=12.4n
+.meas tran a2  find par('v(xa.xb2.db)-v(xa.xb2.d)') at=12.4n
+.meas tran a3  find par('v(xa.xb3.db)-v(xa.xb3.d)') at=12.4n
+.meas tran a4  find par('v(xa.xb4.db)-v(xa.xb4.d)') at=12.4n
+.meas tran a5  find par('v(xa.xb5.db)-v(xa.xb5.d)') at=12.4n
+.meas tran a6  find par('v(xa.xb6.d)-v(xa.xb6.db)') at=12.4n
+.meas tran a7  find par('v(xa.xb7.d)-v(xa.xb7.db)') at=12.4n
+.meas tran a8  find par('v(xa.xb8.d)-v(xa.xb8.db)') at=12.4n
+.meas tran a9  find par('v(xa.xb9.db)-v(xa.xb9.d)') at=12.4n
+.meas tran a10 find par('v(xa.xb10.d)-v(xa.xb10.db)') at=12.4n
+.meas tran a11 find par('v(xa.xb11.db)-v(xa.xb11.d)') at=12.4n
+.meas tran a12 find par('v(xa.xb12.db)-v(xa.xb12.d)') at=12.4n
+.meas tran a13 find par('v(xa.xb13.d)-v(xa.xb13.db)') at=12.4n
+.meas tran a14 find par('v(xa.xb14.db)-v(xa.xb14.d)') at=12.4n
+.meas tran a15 find par('v(xa.xb15.d)-v(xa.xb15.db)') at=12.4n
+.meas tran b0  find par('v(xb.xb0.db)-v(xb.xb0.d)') at=12.4n
+.meas tran b1  find par('v(xb.xb1.db)-v(xb.xb1.d)') at=12.4n
+.meas tran b2  find par('v(xb.xb2.d)-v(xb.xb2.db)') at=12.4n
+.meas tran b3  find par('v(xb.xb3.d)-v(xb.xb3.db)') at=12.4n
+.meas tran b4  find par('v(xb.xb4.d)-v(xb.xb4.db)') at=12.4n
+.meas tran b5  find par('v(xb.xb5.d)-v(xb.xb5.db)') at=12.4n
+.meas tran b6  find par('v(xb.xb6.db)-v(xb.xb6.d)') at=12.4n
+.meas tran b7  find par('v(xb.xb7.db)-v(xb.xb7.d)') at=12.4n
+.meas tran b8  find par('v(xb.xb8.db)-v(xb.xb8.d)') at=12.4n
+.meas tran b9  find par('v(xb.xb9.d)-v(xb.xb9.db)') at=12.4n
+.meas tran b10 find par('v(xb.xb10.db)-v(xb.xb10.d)') at=12.4n
+.meas tran b11 find par('v(xb.xb11.d)-v(xb.xb11.db)') at=12.4n
+.meas tran b12 find par('v(xb.xb12.d)-v(xb.xb12.db)') at=12.4n
+.meas tran b13 find par('v(xb.xb13.db)-v(xb.xb13.d)') at=12.4n
+.meas tran b14 find par('v(xb.xb14.d)-v(xb.xb14.db)') at=12.4n
+.meas tran b15 find par('v(xb.xb15.db)-v(xb.xb15.d)') at=12.4n
+
+* search: both latches as they close
+.meas tran t_lck_close when v(lck)='0.5*vdd' fall=1 from=14.9n to=15.4n
+.meas tran match_a_frac find par('v(match_a)/vdd') when v(lck)='0.5*vdd' fall=1 from=14.9n to=15.4n
+.meas tran match_b_frac find par('v(match_b)/vdd') when v(lck)='0.5*vdd' fall=1 from=14.9n to=15.4n
+
+* margins
+.meas tran hold_min_frac param='min(min(min(min(dip0, dip1), min(dip2, dip3)), min(min(dip4, dip5), min(dip6, dip7))), min(min(min(dip8, dip9), min(dip10, dip11)), min(min(dip12, dip13), min(dip14, dip15))))/vdd'
+.meas tran stored_a_min_frac param='min(min(min(min(a0, a1), min(a2, a3)), min(min(a4, a5), min(a6, a7))), min(min(min(a8, a9), min(a10, a11)), min(min(a12, a13), min(a14, a15))))/vdd'
+.meas tran stored_b_min_frac param='min(min(min(min(b0, b1), min(b2, b3)), min(min(b4, b5), min(b6, b7))), min(min(min(b8, b9), min(b10, b11)), min(min(b12, b13), min(b14, b15))))/vdd'
+.meas tran stored_min_frac param='min(stored_a_min_frac, stored_b_min_frac)'
+
+* errors: wrong bits of either word and wrong match outcomes
+.meas tran bit_errors param='((1-sgn(a0)) + (1-sgn(a1)) + (1-sgn(a2)) + (1-sgn(a3))
++ + (1-sgn(a4)) + (1-sgn(a5)) + (1-sgn(a6)) + (1-sgn(a7))
++ + (1-sgn(a8)) + (1-sgn(a9)) + (1-sgn(a10)) + (1-sgn(a11))
++ + (1-sgn(a12)) + (1-sgn(a13)) + (1-sgn(a14)) + (1-sgn(a15))
++ + (1-sgn(b0)) + (1-sgn(b1)) + (1-sgn(b2)) + (1-sgn(b3))
++ + (1-sgn(b4)) + (1-sgn(b5)) + (1-sgn(b6)) + (1-sgn(b7))
++ + (1-sgn(b8)) + (1-sgn(b9)) + (1-sgn(b10)) + (1-sgn(b11))
++ + (1-sgn(b12)) + (1-sgn(b13)) + (1-sgn(b14)) + (1-sgn(b15)))/2'
+.meas tran match_errors param='((1-sgn(match_a_frac-0.5)) + (1-sgn(0.5-match_b_frac)))/2'
+.meas tran errors param='bit_errors + match_errors'
+
+.end
