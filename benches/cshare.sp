@@ -105,8 +105,8 @@ CMH MATCH_HIT VSS 5f
 .meas tran t_close when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
 
 * held lines, from CLK rising until the latch closes
-* The minimum runs to 5.4 ns, past the close, so each line is lifted to VDD
-* once LCK has fallen; a fixed window would end early at the slow corners.
+* The window runs past the close and each line is lifted by VDD once LCK has
+* fallen, so the minimum ends at the close at every corner.
 .meas tran cs_ml_min  min par('v(xcs.ml)  + (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
 .meas tran hit_m2_min min par('v(xhit.m2) + (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
 .meas tran ml_min_frac param='min(cs_ml_min, hit_m2_min)/vdd'

@@ -1,7 +1,7 @@
 abecam droop, held lines over 10 ns of evaluation
 
 * ---------------------------------------------------------------------------
-* droop.sp    leakage droop of held lines at long evaluation
+* droop.sp    droop of held lines over long evaluation
 * ---------------------------------------------------------------------------
 
 .include column_rig.sp
@@ -70,6 +70,8 @@ XRIG VDD VSS CLK
 + column_rig
 
 * hit word A5C3, segment-1 miss A5CB missing in bit 3, next to M1
+* The miss is placed in bit 3 so the off device next to M1 leaves M1 with the
+* least charge to lose; M1 and M1B are printed beside the two limited lines.
 XHIT BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
@@ -92,8 +94,6 @@ CMM MATCH_MISS VSS 5f
 + v(xmiss.xb8.d)={vdd} v(xmiss.xb8.db)=0 v(xmiss.xb9.d)=0 v(xmiss.xb9.db)={vdd} v(xmiss.xb10.d)={vdd} v(xmiss.xb10.db)=0 v(xmiss.xb11.d)=0 v(xmiss.xb11.db)={vdd}
 + v(xmiss.xb12.d)=0 v(xmiss.xb12.db)={vdd} v(xmiss.xb13.d)={vdd} v(xmiss.xb13.db)=0 v(xmiss.xb14.d)=0 v(xmiss.xb14.db)={vdd} v(xmiss.xb15.d)={vdd} v(xmiss.xb15.db)=0
 
-* The off bit-3 device alone holds M1 of the miss word, so M1 has the least
-* charge to lose; its droop is printed beside the two limited lines.
 .tran 20p 12.6n
 .save v(clk) v(xhit.m2) v(xmiss.ml) v(xmiss.m1) v(xmiss.xctrl.m1b) v(match_miss)
 
@@ -110,7 +110,6 @@ CMM MATCH_MISS VSS 5f
 * droop, taken from VDD
 .meas tran ml_droop_mv param='(vdd - miss_ml_min)*1e3'
 .meas tran m2_droop_mv param='(vdd - hit_m2_min)*1e3'
-.meas tran m1_droop_mv param='(vdd - miss_m1_min)*1e3'
 .meas tran droop_mv    param='max(ml_droop_mv, m2_droop_mv)'
 
 .end

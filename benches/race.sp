@@ -100,8 +100,8 @@ CMM MATCH_MISS VSS 5f
 .meas tran t_close when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
 
 * held lines, from CLK rising until the latch closes
-* The minimum runs to 5.4 ns, past the close, so each line is lifted to VDD
-* once LCK has fallen; a fixed window would end early at ss_cold.
+* The window runs past the close and each line is lifted by VDD once LCK has
+* fallen, so the minimum ends at the close at every corner.
 .meas tran miss_ml_min min par('v(xmiss.ml) + (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
 .meas tran hit_m2_min  min par('v(xhit.m2)  + (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
 .meas tran race_ml_min_frac param='miss_ml_min/vdd'
@@ -113,7 +113,7 @@ CMM MATCH_MISS VSS 5f
 * Magnitudes, so a line that undershoots VSS still reads as a level.
 .meas tran fall_max_frac param='max(abs(hit_ml_close), abs(miss_m2_close))/vdd'
 
-* race of the miss M2 against EVL, times from CLK rising at the pin
+* miss M2 at 0.35 V for Vtn against EVL, times from CLK rising at the pin
 .meas tran t_m2_350mv when v(xmiss.m2)=0.35 fall=1 from=2.5n to=5n
 .meas tran t_evl      when v(xmiss.xctrl.evl)='0.5*vdd' rise=1 from=2.5n to=5n
 .meas tran miss_m2_350mv_ns param='(t_m2_350mv - t_clk)*1e9'

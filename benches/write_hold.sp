@@ -113,7 +113,8 @@ CMB MATCH_B VSS 5f
 .meas tran wl0_end_to_clk_ns param='(t_clk_fall1 - t_wl0_fall)*1e9'
 .meas tran wl1_end_to_clk_ns param='(t_clk_fall2 - t_wl1_fall)*1e9'
 .meas tran wl_end_to_clk_ns param='min(wl0_end_to_clk_ns, wl1_end_to_clk_ns)'
-.meas tran wl0_at_clk_fall_frac find par('v(wl0)/vdd') at=5.025n
+.meas tran wl0_at_clk_fall_frac find par('v(wl0)/vdd') when v(clk)='0.5*vdd' fall=1 from=4.9n to=5.2n
+.meas tran wl1_at_clk_fall_frac find par('v(wl1)/vdd') when v(clk)='0.5*vdd' fall=1 from=9.9n to=10.2n
 .meas tran wl1_early_max_frac max par('v(wl1)/vdd') from=4.9n to=7.4n
 
 * word A while the inputs switch to word B, correct side positive

@@ -102,7 +102,7 @@ CMM MATCH_MISS VSS 5f
 .meas tran t_clk_fall when v(clk)='0.5*vdd' fall=1 from=4.9n to=5.2n
 .meas tran wl_width_ns param='(t_wl_fall - t_wl_rise)*1e9'
 .meas tran wl_end_to_clk_ns param='(t_clk_fall - t_wl_fall)*1e9'
-.meas tran wl1_max_frac max v(wl1) from=0 to=10.4n
+.meas tran wl1_max_frac max par('v(wl1)/vdd') from=0 to=10.4n
 
 * written cells flip, D crossing DB
 .meas tran flip0  when par('v(xhit.xb0.d)-v(xhit.xb0.db)')=0 cross=1 from=2.5n to=7.5n

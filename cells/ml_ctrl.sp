@@ -18,13 +18,16 @@ XM1N M1B  M1  VSS VSS sg13_lv_nmos w=0.30u l=0.13u   $ the charge-sharing level 
 XN2 TAIL M1B VSS VSS sg13_lv_nmos w=0.60u l=0.13u    $ 3x a pull-down, so the far-end cell sets the M2 fall
 
 * match line discharge and restore
-XN3 ML  M2  MLX VSS sg13_lv_nmos w=0.60u l=0.13u
-XN4 MLX EVL VSS VSS sg13_lv_nmos w=0.60u l=0.13u    $ opens late, after a one-bit-miss M2 has passed Vtn
+* N4 sits on the ML side so that the falling ML couples into the driven EVL;
+* with N3 on top, the hit ML stepped a held M2 down by about 117 mV at ff_hot.
+XN4 ML  EVL MLX VSS sg13_lv_nmos w=0.60u l=0.13u    $ opens late, after a one-bit-miss M2 has passed Vtn
+XN3 MLX M2  VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XP4 ML  M2  VDD VDD sg13_lv_pmos w=0.30u l=0.13u    $ holds ML on a segment-2 miss against a late N3
 
 * M2 replica
 * RM sees copies of N2 and of one pull-down with its gate at VDD, into
-* 1.2 times the M2 load, so it falls after any one-bit-miss M2 at every corner.
+* about 1.3 times the M2 load, so it falls after any one-bit-miss M2 at every
+* corner and under mismatch.
 XPR  RM  PRE VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XRPD RM  VDD RMX VSS sg13_lv_nmos w=0.20u l=0.18u    $ same device as the cam_xor pull-down
 XRN2 RMX M1B VSS VSS sg13_lv_nmos w=0.60u l=0.13u    $ same device as N2
@@ -40,7 +43,7 @@ XRJ9 RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u
 XRJA RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u
 XRJB RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u
 XRJC RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u
-XRC  VSS RM  VSS VSS sg13_lv_nmos w=1.50u l=0.60u    $ gate load for the M2 wire share, 1.2x its estimate
+XRC  VSS RM  VSS VSS sg13_lv_nmos w=1.50u l=0.80u    $ gate load for the M2 wire share, 1.3x its estimate
 
 * late-evaluate inverter
 XEVP EVL RM VDD VDD sg13_lv_pmos w=0.30u l=0.13u    $ strong NMOS sets the trip low, so EVL waits for RM

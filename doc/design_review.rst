@@ -1,0 +1,136 @@
+.. ---------------------------------------------------------------------------
+.. design_review.rst    findings against the abecam plan and their cover
+.. ---------------------------------------------------------------------------
+
+=========================
+abecam design review
+=========================
+
+1. Findings on the plan
+=======================
+
+The plan was read for ordinary operation, for limits and mode changes, and
+against its budgets, by hand calculation. The table below gives each finding
+with its failing case, its severity, the fix taken into the plan and the run
+that covers it. A run marked pending is listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With N3 between ML and M1, the one-bit-miss word's ML follows M1 down
+       before the far-end M2 can fall, to about 0.66 VDD at fs_hot and near
+       0 V at tt.
+     - serious
+     - ML discharges through N3 (gate M2) in series with N4 (gate EVL). EVL
+       comes from the RM replica of the M2 discharge, loaded at 1.2 times M2.
+       P4 stays as a guard.
+     - race bench, five corners, 40 samples, printing the race word's least
+       ML, the time M2 passes Vtn and the time EVL rises; delay bench at
+       ss_cold, -40 and 125 C.
+   * - R2
+     - Inputs launched on CLK falling reach a word line that is still open,
+       so the next word's data is written into the previous word.
+     - serious
+     - The word line is a self-timed pulse WLP that ends at least 0.3 ns
+       before CLK falls. The macro needs no hold time.
+     - write_hold bench (the project's own row) at tt, ss_cold, ff_hot and
+       sf_cold; co-simulation pending.
+   * - R3
+     - Twelve XOR pull-downs of 0.3 to 0.5 um leak 240 to 600 nA from M2 at
+       ff_hot, 130 to 330 mV over 10 ns.
+     - serious
+     - Pull-downs 0.20 um wide and 0.18 um long.
+     - droop bench at ff_hot; the width record at 0.15, 0.3 and 0.5 um is
+       pending.
+   * - R4
+     - The co-simulated pass, a race fault with 200 samples and the other
+       runs exceed the CI budget.
+     - serious
+     - cosim limited to 40 cycles with minutes = 45; faults aimed at
+       lookup_typical, match_delay and droop; four lookup searches.
+     - bench run times in the README.
+   * - R5
+     - Eight searches of 16 distinct entries reach only 56 word cases.
+     - minor
+     - Four-group lookup pattern with four keys.
+     - lookup_cases at tt; tests/test_pattern.py counts the key list.
+   * - R6
+     - The charge-sharing pattern was refilled by P1 before the key arrived.
+     - minor
+     - The previous search misses only bit 3, the present key misses only
+       bit 0 and arrives at the setup limit. M1 is compared with the M1
+       inverter's trip.
+     - cshare bench at ff_hot, 1.08 and 1.32 V, 40 samples.
+   * - R7
+     - No configuration judged the drawn word.
+     - minor
+     - The drawn cam_word gets layout and parasitics in the models
+       configuration and a configuration of kind analog of its own.
+     - pending, the word is not drawn yet.
+   * - R8
+     - The 35 % energy stretch cannot close when both words carry the same
+       search-line share.
+     - minor
+     - The model accounts both words by component, with the NOR word's
+       search lines reset in every precharge.
+     - pending, the model is not built yet.
+   * - R9
+     - cam_word was counted at 177 transistors.
+     - minor
+     - Counted again at about 217 with the replica.
+     - cells/cam_word.sp and its children.
+   * - R10
+     - A delay timed from PRE at the word hides the precharge driver.
+     - minor
+     - The delay runs from CLK rising at the macro pin.
+     - delay bench.
+
+2. Second reading of the plan
+=============================
+
+A second reading found three more cases, which the table below carries in
+the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The lookup entries and keys differ only in bits 0 and 15, so a key
+       column wired to the wrong KEY pin (column 9 from KEY11, with bits 9
+       and 11 equal) gives false hits that no transistor row sees.
+     - serious
+     - One search for each of the 14 fixed columns. Words 1 to 14 each hold
+       the base entry with one column flipped, words 0 and 15 the base, and
+       each search must hit exactly its own word, so every other word,
+       including the base words, must stay at zero.
+     - columns bench, row key_columns at tt; tests/test_pattern.py tries
+       every tie and swap of two fixed columns against the plan.
+   * - S2
+     - With the group (w xor w>>2) mod 4, exchanging address bits A1 and A3
+       keeps every word in its group, so the match vectors stay right.
+     - serious
+     - Group {parity(w), w[3] ? w[0] : w[1]}. A stuck address bit flips the
+       parity, and every exchange of two address bits moves some word.
+     - lookup bench; tests/test_pattern.py tries all eight stuck address
+       bits and all six exchanges.
+   * - S3
+     - The co-simulation stops before PASS, and FAIL_IDX = 0 of a dead array
+       equals the reset value, so a dead array can read as zero failures.
+     - serious
+     - The sequencer gets a FAIL output set with FAIL_IDX and a flag for the
+       completed checkerboard pair. The co-simulation requires the flag high
+       and FAIL low.
+     - pending, the sequencer is not built yet.
