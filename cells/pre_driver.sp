@@ -15,23 +15,19 @@ XC4P PRE PRB VDD VDD sg13_lv_pmos w=10.0u l=0.13u    $ P1 to P3, N1 and the repl
 XC4N PRE PRB VSS VSS sg13_lv_nmos w=5.00u l=0.13u    $ about 150 fF
 
 * word-line pulse
-* WLP = LCK AND NOT(LCK delayed by five long-channel inverters). The width tracks
-* the process, about 1 ns at tt, so the word line closes well before CLK falls
-* at ss_cold and stays wide enough to write at ff_hot.
+* WLP = LCK AND NOT(LCK delayed by three long-channel inverters). The width
+* tracks the process, about 1 ns at tt, so the word line closes at least
+* 0.3 ns before CLK falls at ss_cold and stays wide enough to write at ff_hot.
 XD1P DL1 LCK VDD VDD sg13_lv_pmos w=0.30u l=0.80u
 XD1N DL1 LCK VSS VSS sg13_lv_nmos w=0.15u l=0.80u
 XD2P DL2 DL1 VDD VDD sg13_lv_pmos w=0.30u l=0.80u
 XD2N DL2 DL1 VSS VSS sg13_lv_nmos w=0.15u l=0.80u
 XD3P DL3 DL2 VDD VDD sg13_lv_pmos w=0.30u l=0.80u
 XD3N DL3 DL2 VSS VSS sg13_lv_nmos w=0.15u l=0.80u
-XD4P DL4 DL3 VDD VDD sg13_lv_pmos w=0.30u l=0.80u
-XD4N DL4 DL3 VSS VSS sg13_lv_nmos w=0.15u l=0.80u
-XD5P DL5 DL4 VDD VDD sg13_lv_pmos w=0.30u l=0.80u
-XD5N DL5 DL4 VSS VSS sg13_lv_nmos w=0.15u l=0.80u
 XWAP WLN LCK VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XWBP WLN DL5 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
+XWBP WLN DL3 VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 XWAN WLN LCK WLX VSS sg13_lv_nmos w=0.60u l=0.13u
-XWBN WLX DL5 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XWBN WLX DL3 VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XWOP WLP WLN VDD VDD sg13_lv_pmos w=1.00u l=0.13u    $ 16 decoder gates
 XWON WLP WLN VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 
