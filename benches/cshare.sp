@@ -98,7 +98,7 @@ CMH MATCH_HIT VSS 5f
 .ic v(xcs.c2)=0 v(xcs.c1)=0 v(xcs.c0)=0 v(xcs.foot)=0 v(xhit.foot)=0
 
 .tran 5p 5.4n
-.save v(clk) v(lck) v(xcs.ml) v(xcs.m1) v(xcs.xctrl.m1b) v(xhit.m2) v(match_cs) v(match_hit)
+.save v(clk) v(lck) v(xcs.ml) v(xcs.m1) v(xcs.xctrl.m1b) v(xhit.m2) v(xhit.m1) v(xhit.xctrl.m1b) v(match_cs) v(match_hit)
 
 * clock and latch close
 .meas tran t_clk   when v(clk)='0.5*vdd' rise=1 from=2.3n to=2.8n
@@ -116,6 +116,12 @@ CMH MATCH_HIT VSS 5f
 .meas tran cs_m1b_max max par('v(xcs.xctrl.m1b) - (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
 .meas tran cs_m1_min_frac  param='cs_m1_min/vdd'
 .meas tran cs_m1b_max_frac param='cs_m1b_max/vdd'
+
+* M1 inverter trip, estimated as the M1 level at which the hit word's M1B has
+* risen to 0.1 VDD while its M1 falls in evaluation
+.meas tran m1_trip find v(xhit.m1) when v(xhit.xctrl.m1b)='0.1*vdd' rise=1 from=2.5n to=4.5n
+.meas tran m1_trip_frac param='m1_trip/vdd'
+.meas tran cs_m1_margin_frac param='(cs_m1_min - m1_trip)/vdd'
 
 * latched outputs at close
 .meas tran cs_match  find v(match_cs)  when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
