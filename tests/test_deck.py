@@ -42,6 +42,11 @@ def test_lookup_deck_writes_every_word_once():
     assert text.splitlines()[0].startswith("abecam lookup")
 
 
+def test_whole_macro_decks_use_klu():
+    for name in sorted(plan.PLANS):
+        assert ".option klu" in deck.render(plan.get(name)).splitlines()
+
+
 def test_energy_deck_counts_sixteen_searches():
     text = deck.render(plan.energy())
     assert "search_energy_pj param='-supply_charge*vdd/16*1e12'" in text

@@ -78,6 +78,10 @@ def render(plan):
            "",
            ".param vdd=1.2",
            "",
+           "* The default sparse solver slows to a fifth of KLU's pace per iteration",
+           "* at -40 C on the whole macro, which took the lookup past 45 minutes.",
+           ".option klu",
+           "",
            "* supply and clock",
            "VDD VDD 0 {vdd}",
            "VSS VSS 0 0"]
