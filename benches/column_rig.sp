@@ -149,3 +149,8 @@ VS SRC VSS PWL(0 {v0} {t1} {v0} {t1+50p} {v1} {t2} {v1} {t2+50p} {v2})
 RS SRC OUT 50
 .ends pin
 
+* clock pin: 5 ns cycle, rising at 2.5 ns, 50 ps edges, through 50 ohm
+.subckt clock OUT VSS
+VS SRC VSS PULSE(0 {vdd} 2.5n 50p 50p 2.45n 5n)
+RS SRC OUT 50
+.ends clock

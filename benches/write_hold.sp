@@ -13,10 +13,7 @@ abecam back-to-back writes with inputs switching at CLK falling
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
-* A pin holds two edges, so each clock pulse has its own pin, in series.
-XCLK1 CLK  CLK2 pin v0=0 v1={vdd} v2=0 t1=2.5n t2=5n
-XCLK2 CLK2 CLK3 pin v0=0 v1={vdd} v2=0 t1=7.5n t2=10n
-XCLK3 CLK3 VSS  pin v0=0 v1={vdd} v2=0 t1=12.5n t2=15n
+XCLK CLK VSS clock
 
 * Every input switches as CLK starts to fall, with no hold time, as the
 * self-test sequencer drives them.

@@ -13,9 +13,7 @@ abecam write then search, critical words with the real drivers
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 
-* A pin holds two edges, so each clock pulse has its own pin, in series.
-XCLK1 CLK  CLK2 pin v0=0 v1={vdd} v2=0 t1=2.5n t2=5n
-XCLK2 CLK2 VSS  pin v0=0 v1={vdd} v2=0 t1=7.5n t2=10n
+XCLK CLK VSS clock
 
 * write cycle: A5C3 into address 0
 XWE WE VSS pin v0=0 v1={vdd} v2=0 t1=1.25n t2=6.25n
