@@ -20,5 +20,5 @@ pull-downs took 0.9 mV from M2 in 10 ns.
 N4 now sits on the ML side and N3 next to VSS, so the ML swing lands on the
 driven EVL net. The droop at ff_hot fell to 24.5 mV. The swap moved EVL
 closer to the one-bit-miss M2 at ff_hot, so the replica load was raised from
-about 1.2 to about 1.3 times the M2 load, which brought the lead of EVL over
+about 1.2 to about 1.3 times the M2 load, which brought the margin of EVL over
 M2 at 0.35 V back to 46 ps. The match delay at ss_cold is 1.39 ns at 125 C.
