@@ -1,4 +1,8 @@
-abecam match delay, critical words with the real drivers
+abecam search of the critical words, hit against a far-end one-bit miss
+
+* ---------------------------------------------------------------------------
+* search.sp    match delay and race, hit and far-end one-bit miss
+* ---------------------------------------------------------------------------
 
 .include column_rig.sp
 .include ../cells/cam_word.sp
@@ -64,7 +68,7 @@ XRIG VDD VSS CLK
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
 + column_rig
 
-* hit word stores A5C3; the one-bit-miss word 25C3 misses at the far end of M2
+* hit word A5C3, one-bit-miss word 25C3 missing in bit 15
 XHIT BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
@@ -87,20 +91,44 @@ CMM MATCH_MISS VSS 5f
 + v(xmiss.xb8.d)={vdd} v(xmiss.xb8.db)=0 v(xmiss.xb9.d)=0 v(xmiss.xb9.db)={vdd} v(xmiss.xb10.d)={vdd} v(xmiss.xb10.db)=0 v(xmiss.xb11.d)=0 v(xmiss.xb11.db)={vdd}
 + v(xmiss.xb12.d)=0 v(xmiss.xb12.db)={vdd} v(xmiss.xb13.d)={vdd} v(xmiss.xb13.db)=0 v(xmiss.xb14.d)=0 v(xmiss.xb14.db)={vdd} v(xmiss.xb15.d)=0 v(xmiss.xb15.db)={vdd}
 
-.tran 5p 5.2n
-.save v(clk) v(xhit.ml) v(xmiss.m2) v(xmiss.ml) v(match_hit) v(match_miss)
+.tran 5p 5.4n
+.save v(clk) v(lck) v(xhit.ml) v(xhit.m2) v(xmiss.ml) v(xmiss.m2) v(xmiss.xctrl.evl)
++ v(match_hit) v(match_miss)
 
-* from CLK rising at the pin to the later of the hit ML and the miss M2 at VDD/2
-.meas tran t_clk  when v(clk)='0.5*vdd' rise=1 from=2.3n to=2.8n
+* clock and latch close
+.meas tran t_clk   when v(clk)='0.5*vdd' rise=1 from=2.3n to=2.8n
+.meas tran t_close when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
+
+* match delay, CLK rising at the pin to the later of the hit ML and the miss M2 at VDD/2
 .meas tran t_ml   when v(xhit.ml)='0.5*vdd' fall=1 from=2.5n to=5n
 .meas tran t_m2   when v(xmiss.m2)='0.5*vdd' fall=1 from=2.5n to=5n
 .meas tran match_delay_ns param='(max(t_ml, t_m2) - t_clk)*1e9'
-.meas tran ml_delay_ns param='(t_ml - t_clk)*1e9'
-.meas tran m2_delay_ns param='(t_m2 - t_clk)*1e9'
+.meas tran ml_delay_ns    param='(t_ml - t_clk)*1e9'
+.meas tran m2_delay_ns    param='(t_m2 - t_clk)*1e9'
 
-* the latch samples both words at CLK falling
-.meas tran hit_match  find v(match_hit)  at=4.95n
-.meas tran miss_match find v(match_miss) at=4.95n
-.meas tran miss_ml_min min v(xmiss.ml) from=2.5n to=5n
+* held lines, from CLK rising until the latch closes
+* The window runs past the close and each line is lifted by VDD once LCK has
+* fallen, so the minimum ends at the close at every corner.
+.meas tran miss_ml_min min par('v(xmiss.ml) + (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
+.meas tran hit_m2_min  min par('v(xhit.m2)  + (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
+.meas tran race_ml_min_frac param='miss_ml_min/vdd'
+.meas tran hold_min_frac    param='min(miss_ml_min, hit_m2_min)/vdd'
+
+* falling lines at latch close
+.meas tran hit_ml_close  find v(xhit.ml)  when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
+.meas tran miss_m2_close find v(xmiss.m2) when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
+* Magnitudes, so a line that undershoots VSS still reads as a level.
+.meas tran fall_max_frac param='max(abs(hit_ml_close), abs(miss_m2_close))/vdd'
+
+* miss M2 at 0.35 V for Vtn against EVL, times from CLK rising at the pin
+.meas tran t_m2_350mv when v(xmiss.m2)=0.35 fall=1 from=2.5n to=5n
+.meas tran t_evl      when v(xmiss.xctrl.evl)='0.5*vdd' rise=1 from=2.5n to=5n
+.meas tran miss_m2_350mv_ns param='(t_m2_350mv - t_clk)*1e9'
+.meas tran miss_evl_rise_ns param='(t_evl - t_clk)*1e9'
+.meas tran evl_after_m2_ns  param='(t_evl - t_m2_350mv)*1e9'
+
+* latched outputs at close
+.meas tran hit_match  find v(match_hit)  when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
+.meas tran miss_match find v(match_miss) when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
 
 .end
