@@ -62,3 +62,9 @@ def test_committed_decks_are_current(name):
 def test_unknown_plan_fails():
     with pytest.raises(KeyError):
         plan.get("nokit")
+
+
+def test_constant_input_is_a_dc_source():
+    assert deck.input_pin("DIN2", [0, 0, 0]) == ["VDIN2 PDIN2 VSS 0", "RDIN2 PDIN2 DIN2 50"]
+    assert deck.input_pin("WE", [1, 1])[0] == "VWE PWE VSS {vdd}"
+    assert deck.input_pin("WE", [1, 0])[0].startswith("VWE PWE VSS PWL(0.000n {vdd} 6.250n")

@@ -40,9 +40,14 @@ def clock_pwl(count):
     return " ".join(points)
 
 
-def pin(name, points):
-    source = f"PWL({points})" if " " in points.split(" ", 2)[-1] else points.split()[-1]
+def pin(name, source):
     return [f"V{name} P{name} VSS {source}", f"R{name} P{name} {name} {SOURCE_OHMS}"]
+
+
+def input_pin(name, values):
+    """An input that takes values[n] in cycle n; a constant one is a DC source."""
+    source = level(values[0]) if len(set(values)) == 1 else f"PWL({pwl(values)})"
+    return pin(name, source)
 
 
 def wrap(words, first="+", width=96):
@@ -85,18 +90,18 @@ def render(plan):
            "* supply and clock",
            "VDD VDD 0 {vdd}",
            "VSS VSS 0 0"]
-    out += pin("CLK", clock_pwl(len(cycles)))
+    out += pin("CLK", f"PWL({clock_pwl(len(cycles))})")
 
     out += ["", "* write port"]
-    out += pin("WE", pwl([int(cycle.write) for cycle in cycles]))
+    out += input_pin("WE", [int(cycle.write) for cycle in cycles])
     for bit in range(4):
-        out += pin(f"A{bit}", pwl([(cycle.address >> bit) & 1 for cycle in cycles]))
+        out += input_pin(f"A{bit}", [(cycle.address >> bit) & 1 for cycle in cycles])
     for bit in range(bits):
-        out += pin(f"DIN{bit}", pwl([(cycle.data >> bit) & 1 for cycle in cycles]))
+        out += input_pin(f"DIN{bit}", [(cycle.data >> bit) & 1 for cycle in cycles])
 
     out += ["", "* search key"]
     for bit in range(bits):
-        out += pin(f"KEY{bit}", pwl([(cycle.key >> bit) & 1 for cycle in cycles]))
+        out += input_pin(f"KEY{bit}", [(cycle.key >> bit) & 1 for cycle in cycles])
 
     out += ["", "* macro"]
     ports = (["CLK"] + [f"KEY{bit}" for bit in range(bits)] + ["WE"]
