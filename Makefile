@@ -7,7 +7,7 @@ CONFIG  := signoff/abecam.toml
 CORNER  ?= tt
 BENCHES := delay race cshare droop wsearch write_hold lookup energy columns
 
-.PHONY: all decks test signoff lookup $(addprefix sim-,$(BENCHES)) clean
+.PHONY: all decks test signoff $(addprefix sim-,$(BENCHES)) clean
 
 all: decks test
 
@@ -21,8 +21,6 @@ test:
 # one bench at one corner, no mismatch
 $(addprefix sim-,$(BENCHES)): sim-%:
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
-
-lookup: sim-lookup
 
 # every check, every corner
 signoff:
