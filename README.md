@@ -46,7 +46,7 @@ The macro is built from the blocks below, one subcircuit a file in cells/.
 ## 2. Results
 
 The table below is signoff's spec/table.md from `signoff run
-signoff/abecam.toml` in `.ci/run` on a clean clone of commit 21db434. Every
+signoff/abecam.toml` in `.ci/run` on a clean clone of commit da53e3d. Every
 figure comes from the schematic, with junction areas and estimated wire
 loads; none comes from an extracted layout, because cam_word is not drawn
 yet, although the specification gives match delay, charge sharing and droop
@@ -129,21 +129,22 @@ and python/post_match.py reads their match vectors.
 
 The table below gives each bench, its content and its run time per
 simulation in the same run, on one ngspice thread each, with all of CI on
-8 cores taking 22 minutes.
+8 cores taking 23 minutes.
 
 | Bench | Content | Runs | Seconds a run |
 |---|---|---|---|
-| lookup | whole macro, 16 writes and 4 searches, 100 ns | 5 corners | 387 to 459 |
-| energy | whole macro preloaded by .ic, 2 warm-up and 16 random searches | tt | 329 |
-| columns | whole macro preloaded by .ic, 15 searches of the fixed key columns | tt | 318 |
-| delay | hit word and far-end one-bit miss, from CLK rising at the pin | ss_cold, -40 and 125 C | 18 to 23 |
-| race | hit word and far-end one-bit miss, held and falling lines | 5 corners, 40 samples | 14 to 23 |
-| cshare | charge-sharing word after a bit-3 miss, key at the setup limit | ff_hot, 1.08 and 1.32 V, 40 samples | 15 to 21 |
-| droop | hit M2 and segment-1-miss ML held for 10 ns | ff_hot | 12 |
-| wsearch | write of all 16 bits, then one search with a hit and a miss | ss_cold, 40 samples | 20 to 24 |
-| write_hold | two writes with inputs switching at CLK falling, then a search | tt, ss_cold, ff_hot, sf_cold | 19 to 21 |
+| lookup | whole macro, 16 writes and 4 searches, 100 ns | 5 corners | 412 to 489 |
+| energy | whole macro preloaded by .ic, 2 warm-up and 16 random searches | tt | 351 |
+| columns | whole macro preloaded by .ic, 15 searches of the fixed key columns | tt | 315 |
+| delay | hit word and far-end one-bit miss, from CLK rising at the pin | ss_cold, -40 and 125 C | 21 to 22 |
+| race | hit word and far-end one-bit miss, held and falling lines | 5 corners, 40 samples | 15 to 24 |
+| cshare | charge-sharing word after a bit-3 miss, key at the setup limit | ff_hot, 1.08 and 1.32 V, 40 samples | 15 to 20 |
+| droop | hit M2 and segment-1-miss ML held for 10 ns | ff_hot | 13 |
+| wsearch | write of all 16 bits, then one search with a hit and a miss | ss_cold, 40 samples | 21 to 25 |
+| write_hold | two writes with inputs switching at CLK falling, then a search | tt, ss_cold, ff_hot, sf_cold | 18 to 21 |
 
-The race bench also prints the least ML level of the one-bit-miss word, the
+The delay and race benches run one deck, benches/search.sp. The race bench
+also prints the least ML level of the one-bit-miss word, the
 times at which its M2 falls below 0.35 V and its EVL rises, and their
 difference, which was 20 to 211 ps over the 200 runs. The cshare bench
 prints the least M1 level against an estimate of the M1 inverter's trip.
