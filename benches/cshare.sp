@@ -97,7 +97,7 @@ CMH MATCH_HIT VSS 5f
 * simulated first cycle.
 .ic v(xcs.c2)=0 v(xcs.c1)=0 v(xcs.c0)=0 v(xcs.foot)=0 v(xhit.foot)=0
 
-.tran 5p 5.4n
+.tran 5p 7.5n
 .save v(clk) v(lck) v(xcs.ml) v(xcs.m1) v(xcs.xctrl.m1b) v(xhit.m2) v(xhit.m1) v(xhit.xctrl.m1b) v(match_cs) v(match_hit)
 
 * clock and latch close
@@ -123,8 +123,12 @@ CMH MATCH_HIT VSS 5f
 .meas tran m1_trip_frac param='m1_trip/vdd'
 .meas tran cs_m1_margin_frac param='(cs_m1_min - m1_trip)/vdd'
 
-* latched outputs at close
-.meas tran cs_match  find v(match_cs)  when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
-.meas tran hit_match find v(match_hit) when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
+* MATCH at 2.2 ns after CLK rises and just before the next rise
+.meas tran cs_match_early  find v(match_cs)  at=4.7n
+.meas tran hit_match_early find v(match_hit) at=4.7n
+.meas tran cs_match  find v(match_cs)  at=7.45n
+.meas tran hit_match find v(match_hit) at=7.45n
+.meas tran match_errors param='((1-sgn(0.5*vdd-cs_match_early)) + (1-sgn(hit_match_early-0.5*vdd))
++ + (1-sgn(0.5*vdd-cs_match)) + (1-sgn(hit_match-0.5*vdd)))/2'
 
 .end

@@ -105,11 +105,15 @@ CMM MATCH_MISS VSS 5f
 .meas tran hit_m2_min  min v(xhit.m2)  from=3.0n to=12.5n
 .meas tran miss_m1_min min v(xmiss.m1) from=3.0n to=12.5n
 .meas tran miss_m1b_max max v(xmiss.xctrl.m1b) from=3.0n to=12.5n
+.meas tran miss_match_early find v(match_miss) at=4.7n
 .meas tran miss_match_end find v(match_miss) at=12.5n
 
-* droop, taken from VDD
-.meas tran ml_droop_mv param='(vdd - miss_ml_min)*1e3'
-.meas tran m2_droop_mv param='(vdd - hit_m2_min)*1e3'
+* droop from the highest level after precharge release, or from VDD where higher
+* Releasing PRE couples the precharged lines above VDD at the fast corner.
+.meas tran miss_ml_top max v(xmiss.ml) from=2.5n to=3.5n
+.meas tran hit_m2_top  max v(xhit.m2)  from=2.5n to=3.5n
+.meas tran ml_droop_mv param='(max(vdd, miss_ml_top) - miss_ml_min)*1e3'
+.meas tran m2_droop_mv param='(max(vdd, hit_m2_top) - hit_m2_min)*1e3'
 .meas tran droop_mv    param='max(ml_droop_mv, m2_droop_mv)'
 
 .end

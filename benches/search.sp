@@ -91,7 +91,7 @@ CMM MATCH_MISS VSS 5f
 + v(xmiss.xb8.d)={vdd} v(xmiss.xb8.db)=0 v(xmiss.xb9.d)=0 v(xmiss.xb9.db)={vdd} v(xmiss.xb10.d)={vdd} v(xmiss.xb10.db)=0 v(xmiss.xb11.d)=0 v(xmiss.xb11.db)={vdd}
 + v(xmiss.xb12.d)=0 v(xmiss.xb12.db)={vdd} v(xmiss.xb13.d)={vdd} v(xmiss.xb13.db)=0 v(xmiss.xb14.d)=0 v(xmiss.xb14.db)={vdd} v(xmiss.xb15.d)=0 v(xmiss.xb15.db)={vdd}
 
-.tran 5p 5.4n
+.tran 5p 7.5n
 .save v(clk) v(lck) v(xhit.ml) v(xhit.m2) v(xmiss.ml) v(xmiss.m2) v(xmiss.xctrl.evl)
 + v(match_hit) v(match_miss)
 
@@ -127,8 +127,16 @@ CMM MATCH_MISS VSS 5f
 .meas tran miss_evl_rise_ns param='(t_evl - t_clk)*1e9'
 .meas tran evl_after_m2_ns  param='(t_evl - t_m2_350mv)*1e9'
 
-* latched outputs at close
-.meas tran hit_match  find v(match_hit)  when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
-.meas tran miss_match find v(match_miss) when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
+* latch close against the hit ML rising in precharge
+.meas tran t_ml_rise when v(xhit.ml)='0.5*vdd' rise=1 from=4.9n to=7.5n
+.meas tran close_to_ml_rise_ns param='(t_ml_rise - t_close)*1e9'
+
+* MATCH at 2.2 ns after CLK rises and just before the next rise, read as bits
+.meas tran hit_match_early  find v(match_hit)  at=4.7n
+.meas tran miss_match_early find v(match_miss) at=4.7n
+.meas tran hit_match  find v(match_hit)  at=7.45n
+.meas tran miss_match find v(match_miss) at=7.45n
+.meas tran match_errors param='((1-sgn(hit_match_early-0.5*vdd)) + (1-sgn(0.5*vdd-miss_match_early))
++ + (1-sgn(hit_match-0.5*vdd)) + (1-sgn(0.5*vdd-miss_match)))/2'
 
 .end

@@ -41,23 +41,24 @@ XD13  DIN13  VSS pin v0={vdd} v1=0 v2=0 t1=5n t2=20n
 XD14  DIN14  VSS pin v0=0 v1={vdd} v2={vdd} t1=5n t2=20n
 XD15  DIN15  VSS pin v0={vdd} v1=0 v2=0 t1=5n t2=20n
 
-* search of A5C3 in the third cycle
-XK0   KEY0   VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
-XK1   KEY1   VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
-XK2   KEY2   VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
-XK3   KEY3   VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
-XK4   KEY4   VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
-XK5   KEY5   VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
-XK6   KEY6   VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
-XK7   KEY7   VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
-XK8   KEY8   VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
-XK9   KEY9   VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
-XK10  KEY10  VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
-XK11  KEY11  VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
-XK12  KEY12  VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
-XK13  KEY13  VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
-XK14  KEY14  VSS pin v0={vdd} v1=0 v2=0 t1=10n t2=20n
-XK15  KEY15  VSS pin v0=0 v1={vdd} v2={vdd} t1=10n t2=20n
+* search of A5C3 in the third cycle; its key switches to 5A3C as CLK falls,
+* which pulls word A's M2 down while its MATCH must hold
+XK0   KEY0   VSS pin v0=0 v1={vdd} v2=0 t1=10n t2=15n
+XK1   KEY1   VSS pin v0=0 v1={vdd} v2=0 t1=10n t2=15n
+XK2   KEY2   VSS pin v0={vdd} v1=0 v2={vdd} t1=10n t2=15n
+XK3   KEY3   VSS pin v0={vdd} v1=0 v2={vdd} t1=10n t2=15n
+XK4   KEY4   VSS pin v0={vdd} v1=0 v2={vdd} t1=10n t2=15n
+XK5   KEY5   VSS pin v0={vdd} v1=0 v2={vdd} t1=10n t2=15n
+XK6   KEY6   VSS pin v0=0 v1={vdd} v2=0 t1=10n t2=15n
+XK7   KEY7   VSS pin v0=0 v1={vdd} v2=0 t1=10n t2=15n
+XK8   KEY8   VSS pin v0=0 v1={vdd} v2=0 t1=10n t2=15n
+XK9   KEY9   VSS pin v0={vdd} v1=0 v2={vdd} t1=10n t2=15n
+XK10  KEY10  VSS pin v0=0 v1={vdd} v2=0 t1=10n t2=15n
+XK11  KEY11  VSS pin v0={vdd} v1=0 v2={vdd} t1=10n t2=15n
+XK12  KEY12  VSS pin v0={vdd} v1=0 v2={vdd} t1=10n t2=15n
+XK13  KEY13  VSS pin v0=0 v1={vdd} v2=0 t1=10n t2=15n
+XK14  KEY14  VSS pin v0={vdd} v1=0 v2={vdd} t1=10n t2=15n
+XK15  KEY15  VSS pin v0=0 v1={vdd} v2=0 t1=10n t2=15n
 
 * drivers and the other words
 XRIG VDD VSS CLK
@@ -95,7 +96,7 @@ CMB MATCH_B VSS 5f
 + v(xb.xb12.d)=0 v(xb.xb12.db)={vdd} v(xb.xb13.d)={vdd} v(xb.xb13.db)=0 v(xb.xb14.d)=0 v(xb.xb14.db)={vdd} v(xb.xb15.d)={vdd} v(xb.xb15.db)=0
 
 * Steps of up to 20 ps keep the run short; edge times move by less than 10 ps.
-.tran 20p 15.4n
+.tran 20p 17.5n
 .save v(clk) v(lck) v(wl0) v(wl1) v(match_a) v(match_b)
 
 * word-line pulses against CLK falling at the pin
@@ -110,6 +111,7 @@ CMB MATCH_B VSS 5f
 .meas tran wl0_end_to_clk_ns param='(t_clk_fall1 - t_wl0_fall)*1e9'
 .meas tran wl1_end_to_clk_ns param='(t_clk_fall2 - t_wl1_fall)*1e9'
 .meas tran wl_end_to_clk_ns param='min(wl0_end_to_clk_ns, wl1_end_to_clk_ns)'
+.meas tran wl_width_ns param='min(wl0_width_ns, wl1_width_ns)'
 .meas tran wl0_at_clk_fall_frac find par('v(wl0)/vdd') when v(clk)='0.5*vdd' fall=1 from=4.9n to=5.2n
 .meas tran wl1_at_clk_fall_frac find par('v(wl1)/vdd') when v(clk)='0.5*vdd' fall=1 from=9.9n to=10.2n
 .meas tran wl1_early_max_frac max par('v(wl1)/vdd') from=4.9n to=7.4n
@@ -166,10 +168,11 @@ CMB MATCH_B VSS 5f
 .meas tran b14 find par('v(xb.xb14.d)-v(xb.xb14.db)') at=12.4n
 .meas tran b15 find par('v(xb.xb15.db)-v(xb.xb15.d)') at=12.4n
 
-* search: both latches as they close
-.meas tran t_lck_close when v(lck)='0.5*vdd' fall=1 from=14.9n to=15.4n
-.meas tran match_a_frac find par('v(match_a)/vdd') when v(lck)='0.5*vdd' fall=1 from=14.9n to=15.4n
-.meas tran match_b_frac find par('v(match_b)/vdd') when v(lck)='0.5*vdd' fall=1 from=14.9n to=15.4n
+* search: MATCH 2.2 ns after CLK rises and just before the next rise
+.meas tran match_a_early find par('v(match_a)/vdd') at=14.7n
+.meas tran match_b_early find par('v(match_b)/vdd') at=14.7n
+.meas tran match_a_frac find par('v(match_a)/vdd') at=17.45n
+.meas tran match_b_frac find par('v(match_b)/vdd') at=17.45n
 
 * margins
 .meas tran hold_min_frac param='min(min(min(min(dip0, dip1), min(dip2, dip3)), min(min(dip4, dip5), min(dip6, dip7))), min(min(min(dip8, dip9), min(dip10, dip11)), min(min(dip12, dip13), min(dip14, dip15))))/vdd'
@@ -186,7 +189,8 @@ CMB MATCH_B VSS 5f
 + + (1-sgn(b4)) + (1-sgn(b5)) + (1-sgn(b6)) + (1-sgn(b7))
 + + (1-sgn(b8)) + (1-sgn(b9)) + (1-sgn(b10)) + (1-sgn(b11))
 + + (1-sgn(b12)) + (1-sgn(b13)) + (1-sgn(b14)) + (1-sgn(b15)))/2'
-.meas tran match_errors param='((1-sgn(match_a_frac-0.5)) + (1-sgn(0.5-match_b_frac)))/2'
+.meas tran match_errors param='((1-sgn(match_a_early-0.5)) + (1-sgn(0.5-match_b_early))
++ + (1-sgn(match_a_frac-0.5)) + (1-sgn(0.5-match_b_frac)))/2'
 .meas tran errors param='bit_errors + match_errors'
 
 .end

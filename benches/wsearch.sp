@@ -15,46 +15,46 @@ VSS VSS 0 0
 
 XCLK CLK VSS clock
 
-* write cycle: A5C3 into address 0
-XWE WE VSS pin v0=0 v1={vdd} v2=0 t1=1.25n t2=6.25n
+* write cycle: A5C3 into address 0, inputs at the 1.0 ns setup limit
+XWE WE VSS pin v0=0 v1={vdd} v2=0 t1=1.5n t2=6.25n
 XA0 A0 VSS pin
 XA1 A1 VSS pin
 XA2 A2 VSS pin
 XA3 A3 VSS pin
-XD0   DIN0   VSS pin v0=0 v1={vdd} v2={vdd} t1=1.25n t2=20n
-XD1   DIN1   VSS pin v0=0 v1={vdd} v2={vdd} t1=1.25n t2=20n
-XD2   DIN2   VSS pin v0={vdd} v1=0 v2=0 t1=1.25n t2=20n
-XD3   DIN3   VSS pin v0={vdd} v1=0 v2=0 t1=1.25n t2=20n
-XD4   DIN4   VSS pin v0={vdd} v1=0 v2=0 t1=1.25n t2=20n
-XD5   DIN5   VSS pin v0={vdd} v1=0 v2=0 t1=1.25n t2=20n
-XD6   DIN6   VSS pin v0=0 v1={vdd} v2={vdd} t1=1.25n t2=20n
-XD7   DIN7   VSS pin v0=0 v1={vdd} v2={vdd} t1=1.25n t2=20n
-XD8   DIN8   VSS pin v0=0 v1={vdd} v2={vdd} t1=1.25n t2=20n
-XD9   DIN9   VSS pin v0={vdd} v1=0 v2=0 t1=1.25n t2=20n
-XD10  DIN10  VSS pin v0=0 v1={vdd} v2={vdd} t1=1.25n t2=20n
-XD11  DIN11  VSS pin v0={vdd} v1=0 v2=0 t1=1.25n t2=20n
-XD12  DIN12  VSS pin v0={vdd} v1=0 v2=0 t1=1.25n t2=20n
-XD13  DIN13  VSS pin v0=0 v1={vdd} v2={vdd} t1=1.25n t2=20n
-XD14  DIN14  VSS pin v0={vdd} v1=0 v2=0 t1=1.25n t2=20n
-XD15  DIN15  VSS pin v0=0 v1={vdd} v2={vdd} t1=1.25n t2=20n
+XD0   DIN0   VSS pin v0=0 v1={vdd} v2={vdd} t1=1.5n t2=20n
+XD1   DIN1   VSS pin v0=0 v1={vdd} v2={vdd} t1=1.5n t2=20n
+XD2   DIN2   VSS pin v0={vdd} v1=0 v2=0 t1=1.5n t2=20n
+XD3   DIN3   VSS pin v0={vdd} v1=0 v2=0 t1=1.5n t2=20n
+XD4   DIN4   VSS pin v0={vdd} v1=0 v2=0 t1=1.5n t2=20n
+XD5   DIN5   VSS pin v0={vdd} v1=0 v2=0 t1=1.5n t2=20n
+XD6   DIN6   VSS pin v0=0 v1={vdd} v2={vdd} t1=1.5n t2=20n
+XD7   DIN7   VSS pin v0=0 v1={vdd} v2={vdd} t1=1.5n t2=20n
+XD8   DIN8   VSS pin v0=0 v1={vdd} v2={vdd} t1=1.5n t2=20n
+XD9   DIN9   VSS pin v0={vdd} v1=0 v2=0 t1=1.5n t2=20n
+XD10  DIN10  VSS pin v0=0 v1={vdd} v2={vdd} t1=1.5n t2=20n
+XD11  DIN11  VSS pin v0={vdd} v1=0 v2=0 t1=1.5n t2=20n
+XD12  DIN12  VSS pin v0={vdd} v1=0 v2=0 t1=1.5n t2=20n
+XD13  DIN13  VSS pin v0=0 v1={vdd} v2={vdd} t1=1.5n t2=20n
+XD14  DIN14  VSS pin v0={vdd} v1=0 v2=0 t1=1.5n t2=20n
+XD15  DIN15  VSS pin v0=0 v1={vdd} v2={vdd} t1=1.5n t2=20n
 
-* search cycle: key 5A3C during the write, A5C3 launched 1.25 ns after CLK falls
-XK0   KEY0   VSS pin v0=0 v1={vdd} v2={vdd} t1=6.25n t2=20n
-XK1   KEY1   VSS pin v0=0 v1={vdd} v2={vdd} t1=6.25n t2=20n
-XK2   KEY2   VSS pin v0={vdd} v1=0 v2=0 t1=6.25n t2=20n
-XK3   KEY3   VSS pin v0={vdd} v1=0 v2=0 t1=6.25n t2=20n
-XK4   KEY4   VSS pin v0={vdd} v1=0 v2=0 t1=6.25n t2=20n
-XK5   KEY5   VSS pin v0={vdd} v1=0 v2=0 t1=6.25n t2=20n
-XK6   KEY6   VSS pin v0=0 v1={vdd} v2={vdd} t1=6.25n t2=20n
-XK7   KEY7   VSS pin v0=0 v1={vdd} v2={vdd} t1=6.25n t2=20n
-XK8   KEY8   VSS pin v0=0 v1={vdd} v2={vdd} t1=6.25n t2=20n
-XK9   KEY9   VSS pin v0={vdd} v1=0 v2=0 t1=6.25n t2=20n
-XK10  KEY10  VSS pin v0=0 v1={vdd} v2={vdd} t1=6.25n t2=20n
-XK11  KEY11  VSS pin v0={vdd} v1=0 v2=0 t1=6.25n t2=20n
-XK12  KEY12  VSS pin v0={vdd} v1=0 v2=0 t1=6.25n t2=20n
-XK13  KEY13  VSS pin v0=0 v1={vdd} v2={vdd} t1=6.25n t2=20n
-XK14  KEY14  VSS pin v0={vdd} v1=0 v2=0 t1=6.25n t2=20n
-XK15  KEY15  VSS pin v0=0 v1={vdd} v2={vdd} t1=6.25n t2=20n
+* search cycle: key 5A3C during the write, A5C3 at the 1.0 ns setup limit
+XK0   KEY0   VSS pin v0=0 v1={vdd} v2={vdd} t1=6.5n t2=20n
+XK1   KEY1   VSS pin v0=0 v1={vdd} v2={vdd} t1=6.5n t2=20n
+XK2   KEY2   VSS pin v0={vdd} v1=0 v2=0 t1=6.5n t2=20n
+XK3   KEY3   VSS pin v0={vdd} v1=0 v2=0 t1=6.5n t2=20n
+XK4   KEY4   VSS pin v0={vdd} v1=0 v2=0 t1=6.5n t2=20n
+XK5   KEY5   VSS pin v0={vdd} v1=0 v2=0 t1=6.5n t2=20n
+XK6   KEY6   VSS pin v0=0 v1={vdd} v2={vdd} t1=6.5n t2=20n
+XK7   KEY7   VSS pin v0=0 v1={vdd} v2={vdd} t1=6.5n t2=20n
+XK8   KEY8   VSS pin v0=0 v1={vdd} v2={vdd} t1=6.5n t2=20n
+XK9   KEY9   VSS pin v0={vdd} v1=0 v2=0 t1=6.5n t2=20n
+XK10  KEY10  VSS pin v0=0 v1={vdd} v2={vdd} t1=6.5n t2=20n
+XK11  KEY11  VSS pin v0={vdd} v1=0 v2=0 t1=6.5n t2=20n
+XK12  KEY12  VSS pin v0={vdd} v1=0 v2=0 t1=6.5n t2=20n
+XK13  KEY13  VSS pin v0=0 v1={vdd} v2={vdd} t1=6.5n t2=20n
+XK14  KEY14  VSS pin v0={vdd} v1=0 v2=0 t1=6.5n t2=20n
+XK15  KEY15  VSS pin v0=0 v1={vdd} v2={vdd} t1=6.5n t2=20n
 
 * drivers and the other words
 XRIG VDD VSS CLK
@@ -91,7 +91,7 @@ CMM MATCH_MISS VSS 5f
 + v(xmiss.xb8.d)={vdd} v(xmiss.xb8.db)=0 v(xmiss.xb9.d)=0 v(xmiss.xb9.db)={vdd} v(xmiss.xb10.d)={vdd} v(xmiss.xb10.db)=0 v(xmiss.xb11.d)=0 v(xmiss.xb11.db)={vdd}
 + v(xmiss.xb12.d)=0 v(xmiss.xb12.db)={vdd} v(xmiss.xb13.d)={vdd} v(xmiss.xb13.db)=0 v(xmiss.xb14.d)=0 v(xmiss.xb14.db)={vdd} v(xmiss.xb15.d)=0 v(xmiss.xb15.db)={vdd}
 
-.tran 10p 10.4n
+.tran 10p 12.5n
 .save v(clk) v(lck) v(wl0) v(wl1) v(match_hit) v(match_miss)
 
 * word-line pulse of the write
@@ -100,7 +100,7 @@ CMM MATCH_MISS VSS 5f
 .meas tran t_clk_fall when v(clk)='0.5*vdd' fall=1 from=4.9n to=5.2n
 .meas tran wl_width_ns param='(t_wl_fall - t_wl_rise)*1e9'
 .meas tran wl_end_to_clk_ns param='(t_clk_fall - t_wl_fall)*1e9'
-.meas tran wl1_max_frac max par('v(wl1)/vdd') from=0 to=10.4n
+.meas tran wl1_max_frac max par('v(wl1)/vdd') from=0 to=12.5n
 
 * written cells flip, D crossing DB
 .meas tran flip0  when par('v(xhit.xb0.d)-v(xhit.xb0.db)')=0 cross=1 from=2.5n to=7.5n
@@ -172,10 +172,11 @@ CMM MATCH_MISS VSS 5f
 .meas tran miss14 find par('v(xmiss.xb14.db)-v(xmiss.xb14.d)') at=4.95n
 .meas tran miss15 find par('v(xmiss.xb15.db)-v(xmiss.xb15.d)') at=4.95n
 
-* search: both latches as they close
-.meas tran t_lck_close when v(lck)='0.5*vdd' fall=1 from=9.9n to=10.4n
-.meas tran hit_match_frac find par('v(match_hit)/vdd') when v(lck)='0.5*vdd' fall=1 from=9.9n to=10.4n
-.meas tran miss_match_frac find par('v(match_miss)/vdd') when v(lck)='0.5*vdd' fall=1 from=9.9n to=10.4n
+* search: MATCH 2.2 ns after CLK rises and just before the next rise
+.meas tran hit_match_early find par('v(match_hit)/vdd') at=9.7n
+.meas tran miss_match_early find par('v(match_miss)/vdd') at=9.7n
+.meas tran hit_match_frac find par('v(match_hit)/vdd') at=12.45n
+.meas tran miss_match_frac find par('v(match_miss)/vdd') at=12.45n
 
 * margins
 .meas tran close_min_frac param='min(min(min(min(close0, close1), min(close2, close3)), min(min(close4, close5), min(close6, close7))), min(min(min(close8, close9), min(close10, close11)), min(min(close12, close13), min(close14, close15))))/vdd'
@@ -194,7 +195,8 @@ CMM MATCH_MISS VSS 5f
 + + (1-sgn(miss4)) + (1-sgn(miss5)) + (1-sgn(miss6)) + (1-sgn(miss7))
 + + (1-sgn(miss8)) + (1-sgn(miss9)) + (1-sgn(miss10)) + (1-sgn(miss11))
 + + (1-sgn(miss12)) + (1-sgn(miss13)) + (1-sgn(miss14)) + (1-sgn(miss15)))/2'
-.meas tran match_errors param='((1-sgn(hit_match_frac-0.5)) + (1-sgn(0.5-miss_match_frac)))/2'
+.meas tran match_errors param='((1-sgn(hit_match_early-0.5)) + (1-sgn(0.5-miss_match_early))
++ + (1-sgn(hit_match_frac-0.5)) + (1-sgn(0.5-miss_match_frac)))/2'
 .meas tran errors param='bit_errors + match_errors'
 
 .end

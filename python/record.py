@@ -1,0 +1,195 @@
+#!/usr/bin/env python3
+# ---------------------------------------------------------------------------
+# record.py    sweeps outside CI, written to doc/records
+# ---------------------------------------------------------------------------
+
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CONFIG = "signoff/abecam.toml"
+MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)", re.MULTILINE)
+
+PULLDOWN_WIDTHS = ["0.15", "0.20", "0.30", "0.50"]
+PROCESS_CORNERS = ["ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+SUPPLIES = ["1.08", "1.32"]
+TEMPERATURES = ["-40", "125"]
+
+
+def measures(text):
+    """Measured figures of one ngspice log, name to value."""
+    found = {}
+    for name, value in MEASURE.findall(text):
+        try:
+            found[name.lower()] = float(value)
+        except ValueError:
+            raise ValueError(f"unparsed measure {name} = {value}") from None
+    return found
+
+
+def point_name(path):
+    """The corner and sweep point of a run folder, as signoff names it."""
+    return path.parent.name
+
+
+def collect(out, bench, wanted):
+    """Figures of every run of one bench under a signoff sim folder."""
+    rows = []
+    logs = sorted((out / "spec" / bench).glob("*/run.log"))
+    if not logs:
+        raise FileNotFoundError(f"no runs of {bench} under {out}")
+    for log in logs:
+        values = measures(log.read_text(errors="replace"))
+        missing = [name for name in wanted if name not in values]
+        if missing:
+            raise KeyError(f"{log}: no {', '.join(missing)}")
+        rows.append((point_name(log), [values[name] for name in wanted]))
+    return rows
+
+
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                          capture_output=True, text=True, check=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
+                           cwd=ROOT, capture_output=True, text=True, check=True).stdout
+    return head + (" with uncommitted changes" if dirty.strip() else "")
+
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    for cells in rows:
+        lines.append("| " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def figure(value):
+    return f"{value:.4g}"
+
+
+def sim(tree, out, bench, corner, at=()):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+               "--out", str(out)]
+    for item in at:
+        command += ["--at", item]
+    done = subprocess.run(command, cwd=tree, capture_output=True, text=True)
+    (out.parent / (out.name + ".log")).write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise RuntimeError(f"{' '.join(command)} failed in {tree}")
+
+
+def copy_tree(name):
+    tree = ROOT / "build" / "record" / name
+    if tree.exists():
+        shutil.rmtree(tree)
+    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True,
+                           text=True, check=True).stdout.split()
+    for file in files:
+        target = tree / file
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy2(ROOT / file, target)
+    return tree
+
+
+def set_pulldown(tree, width):
+    """Every XOR pull-down and its replica copies at one width, schematic and layout."""
+    for name, pattern in (("cells/cam_xor.sp", r"^(XPDN .*?)w=\S+"),
+                          ("cells/ml_ctrl.sp", r"^(XR(?:PD|J\w) .*?)w=\S+")):
+        path = tree / name
+        text, count = re.subn(pattern, rf"\g<1>w={width}u", path.read_text(), flags=re.MULTILINE)
+        if count == 0:
+            raise ValueError(f"no pull-down in {name}")
+        path.write_text(text)
+    for name in ("layout/cam_bit.py", "layout/ml_ctrl.py"):
+        path = tree / name
+        if path.exists():
+            text, count = re.subn(r"^(PULLDOWN_W\s*=\s*)\S+", rf"\g<1>{width}",
+                                  path.read_text(), flags=re.MULTILINE)
+            if count == 0:
+                raise ValueError(f"no PULLDOWN_W in {name}")
+            path.write_text(text)
+
+
+def build(tree):
+    if (tree / "layout" / "cam_word.py").exists():
+        subprocess.run(["make", "layout"], cwd=tree, check=True, capture_output=True)
+
+
+def netlist(tree):
+    drawn = (tree / "layout" / "cam_word.py").exists()
+    return "extracted cam_word" if drawn else "schematic cam_word"
+
+
+def record_pulldown():
+    rows = []
+    for width in PULLDOWN_WIDTHS:
+        tree = copy_tree(f"pulldown_{width}")
+        set_pulldown(tree, width)
+        build(tree)
+        sim(tree, tree / "build" / "droop", "droop", "ff_hot")
+        sim(tree, tree / "build" / "delay", "delay", "ss_cold", ["temp=-40,125"])
+        droop = collect(tree / "build" / "droop", "droop", ["droop_mv"])
+        delay = collect(tree / "build" / "delay", "delay", ["match_delay_ns", "evl_after_m2_ns"])
+        cells = [width, figure(droop[0][1][0])]
+        for _, (match, lead) in delay:
+            cells += [figure(match), figure(lead)]
+        rows.append(cells)
+    header = ["Pull-down width (um)", "Droop ff_hot (mV)",
+              "Match delay ss -40 C (ns)", "EVL lead ss -40 C (ns)",
+              "Match delay ss 125 C (ns)", "EVL lead ss 125 C (ns)"]
+    return [("XOR pull-downs and their replica copies at one width", header, rows)]
+
+
+CROSSING_BENCHES = [
+    ("race", PROCESS_CORNERS, ["match_delay_ns", "hold_min_frac", "fall_max_frac",
+                               "evl_after_m2_ns", "match_errors"]),
+    ("cshare", ["ff_hot"], ["ml_min_frac", "cs_m1_margin_frac", "match_errors"]),
+    ("droop", ["ff_hot"], ["droop_mv", "miss_m1_min"]),
+]
+
+
+def record_crossings():
+    sections = []
+    tree = copy_tree("crossings")
+    build(tree)
+    at = [f"vdd={','.join(SUPPLIES)}", f"temp={','.join(TEMPERATURES)}"]
+    for bench, corners, wanted in CROSSING_BENCHES:
+        rows = []
+        for corner in corners:
+            out = tree / "build" / f"{bench}_{corner}"
+            sim(tree, out, bench, corner, at)
+            for point, values in collect(out, bench, wanted):
+                rows.append([point] + [figure(value) for value in values])
+        sections.append((f"{bench} bench", ["Point"] + wanted, rows))
+    return sections
+
+
+RECORDS = {"pulldown": record_pulldown, "crossings": record_crossings}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in RECORDS:
+        sys.exit(f"usage: record.py {{{','.join(RECORDS)}}}")
+    name = argv[1]
+    made = commit()
+    source = netlist(ROOT)
+    try:
+        sections = RECORDS[name]()
+        body = "\n\n".join(f"## {title}\n\n{table(header, rows)}" for title, header, rows in sections)
+        status = "complete"
+    except (RuntimeError, KeyError, FileNotFoundError, ValueError,
+            subprocess.CalledProcessError) as error:
+        body = f"The sweep stopped: {error}"
+        status = "failed"
+    text = (f"# {name} record\n\nMade by `make record-{name}` (python/record.py) at commit "
+            f"{made}, on the {source}, with `signoff sim` and no mismatch. Status: {status}.\n\n"
+            f"{body}\n")
+    (ROOT / "doc" / "records" / f"{name}.md").write_text(text)
+    print(text)
+    return 0 if status == "complete" else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
