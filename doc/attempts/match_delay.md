@@ -1,0 +1,27 @@
+# match_delay
+
+The row asks for at most 1.5 ns from CLK rising at the pin to the later of
+the hit ML and the one-bit-miss M2 crossing VDD/2, at ss, 1.08 V, at -40 C
+and 125 C, on the extracted word. Before the word was drawn, the schematic
+was taken to at most 1.25 ns so that the extraction has 0.25 ns. The stretch
+row asks for 1.0 ns and gates nothing. Each attempt below was run with
+`signoff sim signoff/abecam.toml delay --corner ss_cold --samples 0 --at
+temp=-40,125`.
+
+| Attempt | Circuit | -40 C (ns) | 125 C (ns) | Result |
+|---|---|---|---|---|
+| 0 | four-stage clock buffer (CLK, CKB, LCK, PRB, PRE), schematic | 1.358 | 1.389 | 1.5 met, 1.25 missed |
+| 1 | two-stage buffer: CKB drives LCK and a skewed PRE inverter (12 um PMOS, 3 um NMOS), schematic | 1.053 | 1.085 | 1.25 met, stretch missed |
+| 2 | attempt 1 with 0.30 um XOR pull-downs and replica copies, schematic (doc/records/pulldown.md) | 0.977 | 1.005 | stretch missed |
+| 3 | attempt 1 with 0.50 um XOR pull-downs and replica copies, schematic (doc/records/pulldown.md) | 0.910 | 0.932 | stretch met, not taken |
+
+Attempt 0 spent 0.40 ns in the clock buffer at -40 C. In attempt 1 the
+latch clock and PRE are both two stages from the pin, and PRE falls slower
+than LCK, so the latch still closes before P3 lifts a hit ML (the race bench
+prints that lead as close_to_ml_rise_ns, 0.18 ns at ff_hot).
+
+Attempt 3 meets the stretch, but wider pull-downs speed up M2 more than the
+replica, whose fixed gate load XRC stays, and the lead of EVL over the
+one-bit-miss M2 falls from 0.129 ns to 0.064 ns at ss, 125 C. The race
+guard at ff_hot under mismatch was 20 ps at 0.20 um, so attempt 3 was not
+taken into the design. The design keeps 0.20 um pull-downs.
