@@ -8,6 +8,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/abecam.toml"
@@ -118,7 +119,11 @@ def build(tree):
 
 
 def netlist(tree):
-    drawn = (tree / "layout" / "cam_word.py").exists()
+    """Whether the sweep simulates the drawn word, from the configuration it runs."""
+    with open(tree / CONFIG, "rb") as handle:
+        config = tomllib.load(handle)
+    drawn = any(cell.get("name") == "cam_word" and cell.get("layout")
+                for cell in config.get("cell", []))
     return "extracted cam_word" if drawn else "schematic cam_word"
 
 

@@ -1,6 +1,6 @@
 # crossings record
 
-Made by `make record-crossings` (python/record.py) at commit 48be320, on the extracted cam_word, with `signoff sim` and no mismatch. Status: complete.
+Made by `make record-crossings` (python/record.py) at commit 48be320, on the schematic cam_word, with `signoff sim` and no mismatch. Status: complete.
 
 ## race bench
 
