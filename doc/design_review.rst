@@ -134,3 +134,88 @@ the same form.
        completed checkerboard pair. The co-simulation requires the flag high
        and FAIL low.
      - pending, the sequencer is not built yet.
+
+3. Review of the first landed macro
+===================================
+
+The landed macro was read block by block and bench by bench, and its
+match-delay path was timed stage by stage. L1 and L4 were shown by
+simulation, the others by reading and hand calculation. The table below
+gives each finding in the same form.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - At ss, 1.08 V, 125 C the word line closed 0.18 ns before CLK fell,
+       against 0.3 ns, while every write bench ran the slow corner cold.
+     - serious
+     - Pulse delay line of 0.65 um inverters. The write rows run ss at both
+       temperature ends, and the pulse width is held at 0.5 ns or more at
+       ff_hot.
+     - rows write_hold, write_hold_slow, write_hold_wl_end,
+       write_hold_slow_wl_end and write_hold_wl_width; row lookup_slow_hot
+       (whole macro at ss, 125 C).
+   * - L2
+     - wsearch and write_hold read MATCH as LCK fell, before the latch had
+       closed, so a wrong held state could read as met.
+     - serious
+     - Every short bench that prints a match reads MATCH 2.2 ns after CLK
+       rises and just before the next rise, and counts both.
+     - rows write_search (ss_cold, 40 samples) and write_hold; the race and
+       cshare benches print match_errors at every run.
+   * - L3
+     - The README's test command needed a pytest that a fresh machine lacks.
+     - serious
+     - ``make test`` builds its own venv under build/ with a pinned pytest,
+       and .ci/run calls exactly that command.
+     - .ci/run on a clean clone with an empty HOME.
+   * - L4
+     - The match delay had 7 % of margin on the schematic, and the limit is
+       for the extracted word.
+     - serious
+     - Two-stage precharge buffer with a skewed PRE inverter (1.085 ns at
+       ss, 125 C on the schematic). Pull-down widths were recorded and kept
+       at 0.20 um.
+     - rows match_delay and match_delay_stretch on the extracted word;
+       doc/attempts/match_delay.md; doc/records/pulldown.md.
+   * - L5
+     - The replica was sized to an estimate of the M2 wire, and the EVL lead
+       was 20 ps in the worst sample.
+     - serious
+     - RM runs on a drawn copy of the M2 track (same metal, span and
+       spacing, a quiet line on its far side as M2 has WL), with twelve
+       drawn off drains, and the replica N2 is drawn beside N2.
+     - race bench on the extracted word, five corners, 40 samples, printing
+       evl_after_m2_ns.
+   * - L6
+     - A key that changes at CLK falling after a hit pulls the hit M2 down
+       and lifts the hit ML through P4.
+     - minor
+     - None needed: the latch closes before HIT falls. The case is tested.
+     - write_hold bench, third cycle: the key switches to the inverse at CLK
+       falling and MATCH is read before the next rise.
+   * - L7
+     - Droop was taken from VDD, while PRE release couples M1 and M2 above
+       VDD.
+     - minor
+     - Droop is taken from the highest level after release, or from VDD
+       where that is higher.
+     - rows droop and word_droop.
+   * - L8
+     - wsearch launched DIN and the key 1.25 ns before CLK rose, not at the
+       1.0 ns setup limit.
+     - minor
+     - Launched at the limit.
+     - row write_search.
+   * - L9
+     - No bound on the clock's high and low times.
+     - minor
+     - The datasheet states them, each from a run.
+     - pending, the datasheet is not written yet.

@@ -1,0 +1,108 @@
+# ---------------------------------------------------------------------------
+# cam_word.py    one abecam word row, tiled from its cells
+# ---------------------------------------------------------------------------
+
+import os
+import sys
+
+import klayout.db as db
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import row       # noqa: E402
+import cam_bit   # noqa: E402
+import ml_ctrl   # noqa: E402
+import ml_sense  # noqa: E402
+
+# Left to right: sense, control, segment 1 (bit 3 next to M1, bit 0 at FOOT),
+# then segment 2 (bit 15 at the far end of M2).
+SEGMENT_1 = [3, 2, 1, 0]
+SEGMENT_2 = list(range(4, 16))
+TRACK_START = 0.50          # tracks begin this far inside the control cell
+
+# ---------------------------------------------------------------------------
+# Helpers
+# ---------------------------------------------------------------------------
+
+
+def place(top, cell, x):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, 0)))
+
+
+def band_extent(cell, layer, y):
+    """x range of the cell's shapes on a layer that cross height y."""
+    index = cell.layout().layer(*layer)
+    probe = db.DBox(-1e3, y - 0.01, 1e3, y + 0.01)
+    boxes = []
+    region = db.Region(cell.begin_shapes_rec(index)) & db.Region(probe.to_itype(cell.layout().dbu))
+    for polygon in region.each():
+        boxes.append(polygon.bbox().to_dtype(cell.layout().dbu))
+    if not boxes:
+        raise ValueError(f"{cell.name} has nothing on {layer} at y = {y}")
+    return min(box.left for box in boxes), max(box.right for box in boxes)
+
+
+def track(top, y, x1, x2):
+    half = row.TRACK_WIDTH / 2
+    row.box(top, row.METAL3, x1, y - half, x2, y + half)
+
+
+def port(top, layer, name, x, y):
+    row.label(top, layer, name, x, y)
+
+
+# ---------------------------------------------------------------------------
+# Word
+# ---------------------------------------------------------------------------
+
+
+def draw(layout):
+    sense = ml_sense.draw(layout)
+    control = ml_ctrl.draw(layout)
+    xnor = cam_bit.draw_xnor(layout)
+    xnor_foot = cam_bit.draw_xnor_foot(layout)
+    xor = cam_bit.draw_xor(layout)
+    top = layout.create_cell("cam_word")
+
+    # cells
+    place(top, sense, 0)
+    control_x = ml_sense.WIDTH
+    place(top, control, control_x)
+    bits_x = control_x + ml_ctrl.WIDTH
+    bit_x = {}
+    for slot, bit in enumerate(SEGMENT_1 + SEGMENT_2):
+        bit_x[bit] = bits_x + slot * cam_bit.PITCH
+        cell = xnor_foot if bit == 0 else xnor if bit < 4 else xor
+        place(top, cell, bit_x[bit])
+    end_x = bits_x + 16 * cam_bit.PITCH
+    track_x = control_x + ml_ctrl.WIDTH - TRACK_START
+
+    # row tracks
+    # RM is drawn as an exact copy of M2 (same metal, span and spacing) so that
+    # its extracted load follows M2 at every corner.
+    for y in (row.M2_Y, row.TAIL_Y, row.RM_Y, row.SHIELD_Y):
+        track(top, y, track_x, end_x)
+    foot_left, foot_right = band_extent(xnor_foot, row.METAL3, row.FOOT_Y)
+    track(top, row.FOOT_Y, track_x, bit_x[0] + foot_right)
+
+    # ports
+    middle = row.HEIGHT / 2
+    for bit in range(16):
+        lines = cam_bit.XNOR_COLUMNS if bit < 4 else cam_bit.XOR_COLUMNS
+        for name, x in lines.items():
+            port(top, row.METAL2, f"{name}{bit}", bit_x[bit] + x, middle)
+    port(top, row.METAL1, "WL", bit_x[15] + cam_bit.WL_CONTACT[0], cam_bit.WL_CONTACT[1])
+    port(top, row.METAL2, "PRE", control_x + ml_ctrl.PRE_X, middle)
+    port(top, row.METAL2, "LCK", ml_sense.LCK_X, middle)
+    port(top, row.METAL3, "MATCH", 0.10, row.M2_Y)
+    port(top, row.METAL1, "VDD", end_x / 2, sum(row.VDD_RAIL) / 2)
+    port(top, row.METAL1, "VSS", end_x / 2, sum(row.VSS_RAIL) / 2)
+    return top
+
+
+if __name__ == "__main__":
+    target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/cam_word.gds"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw(layout)
+    os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
+    layout.write(target)
