@@ -6,6 +6,10 @@ abecam droop, held lines over 10 ns of evaluation
 
 .include column_rig.sp
 .include ../cells/cam_word.sp
+.include ../cells/pre_driver.sp
+.include ../cells/row_decoder.sp
+.include ../cells/sl_driver.sp
+.include ../cells/write_driver.sp
 
 .param vdd=1.2
 .option method=gear reltol=1e-4

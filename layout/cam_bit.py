@@ -32,6 +32,7 @@ VIA_END      = 0.05
 LINE         = 0.20          # Metal1 and Metal2 lines
 STEP         = 0.285         # contact to gate centre
 VIA_PAD      = (0.36, 0.26)  # Metal1 under Via1
+RISER_MIN    = 0.72          # Metal2 area at 0.20 wide
 
 # ---------------------------------------------------------------------------
 # Columns, x of centre
@@ -133,7 +134,8 @@ def gate(cell, x, y1, y2, length=LENGTH):
 def stack(cell, x, via1_y, via2_y, track_y, name):
     """Via1 on Metal1, a Metal2 riser, Via2 and a Metal3 pad on a row track."""
     low, high = min(via1_y, via2_y), max(via1_y, via2_y)
-    vline(cell, row.METAL2, x, low - VIA / 2 - VIA_END, high + VIA / 2 + VIA_END)
+    bottom = low - VIA / 2 - VIA_END
+    vline(cell, row.METAL2, x, bottom, max(high + VIA / 2 + VIA_END, bottom + RISER_MIN))
     via1(cell, x, via1_y)
     square(cell, row.VIA2, x, via2_y, VIA)
     hline(cell, row.METAL3, track_y, x - 0.40, x + 0.40, row.TRACK_WIDTH)

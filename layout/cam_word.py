@@ -18,6 +18,8 @@ import ml_sense  # noqa: E402
 SEGMENT_1 = [3, 2, 1, 0]
 SEGMENT_2 = list(range(4, 16))
 TRACK_START = 0.50          # tracks begin this far inside the control cell
+SHIELDS = (row.SHIELD_Y, row.SHIELD_MIDDLE_Y, row.SHIELD_TOP_Y)
+END_WIDTH = 1.00
 
 # ---------------------------------------------------------------------------
 # Helpers
@@ -50,6 +52,23 @@ def port(top, layer, name, x, y):
     row.label(top, layer, name, x, y)
 
 
+def end_cell(layout):
+    """Ties and a VSS riser to the three shield tracks at the far end of the row."""
+    cell = layout.create_cell("cam_word_end")
+    row.frame(cell, END_WIDTH)
+    x = END_WIDTH / 2
+    row.box(cell, row.METAL2, x - 0.10, 0.055, x + 0.10, max(SHIELDS) + 0.145)
+    square(cell, row.METAL1, x, 0.20, (0.36, 0.26))
+    square(cell, row.VIA1, x, 0.20, (0.19, 0.19))
+    for y in SHIELDS:
+        square(cell, row.VIA2, x, y, (0.19, 0.19))
+    return cell
+
+
+def square(cell, layer, x, y, size):
+    row.box(cell, layer, x - size[0] / 2, y - size[1] / 2, x + size[0] / 2, y + size[1] / 2)
+
+
 # ---------------------------------------------------------------------------
 # Word
 # ---------------------------------------------------------------------------
@@ -76,11 +95,16 @@ def draw(layout):
     end_x = bits_x + 16 * cam_bit.PITCH
     track_x = control_x + ml_ctrl.WIDTH - TRACK_START
 
+    # end cell, which ties the shields
+    place(top, end_cell(layout), end_x)
+
     # row tracks
-    # RM is drawn as an exact copy of M2 (same metal, span and spacing) so that
-    # its extracted load follows M2 at every corner.
-    for y in (row.M2_Y, row.TAIL_Y, row.RM_Y, row.SHIELD_Y):
+    # RM is drawn as an exact copy of M2 (same metal, span and neighbours) so
+    # that its extracted load follows M2 at every corner.
+    for y in (row.M2_Y, row.TAIL_Y, row.RM_Y):
         track(top, y, track_x, end_x)
+    for y in SHIELDS:
+        track(top, y, track_x, end_x + END_WIDTH / 2 + 0.15)
     foot_left, foot_right = band_extent(xnor_foot, row.METAL3, row.FOOT_Y)
     track(top, row.FOOT_Y, track_x, bit_x[0] + foot_right)
 
@@ -93,7 +117,7 @@ def draw(layout):
     port(top, row.METAL1, "WL", bit_x[15] + cam_bit.WL_CONTACT[0], cam_bit.WL_CONTACT[1])
     port(top, row.METAL2, "PRE", control_x + ml_ctrl.PRE_X, middle)
     port(top, row.METAL2, "LCK", ml_sense.LCK_X, middle)
-    port(top, row.METAL3, "MATCH", 0.10, row.M2_Y)
+    port(top, row.METAL3, "MATCH", 0.10, row.MATCH_Y)
     port(top, row.METAL1, "VDD", end_x / 2, sum(row.VDD_RAIL) / 2)
     port(top, row.METAL1, "VSS", end_x / 2, sum(row.VSS_RAIL) / 2)
     return top

@@ -194,8 +194,8 @@ def draw(layout):
     via1(cell, ml_x, ml_n_y)
     via1(cell, ml_x, ml_p_y)
     column(cell, ml_x, ml_n_y, ml_p_y)
-    via2(cell, ml_x, row.WL_Y)
-    pad(cell, row.WL_Y, 0.0, ml_x + VIA / 2 + cap)
+    via2(cell, ml_x, row.ML_Y)
+    pad(cell, row.ML_Y, 0.0, ml_x + VIA / 2 + cap)
 
     # M2 gates of P4 and N3 joined on track B
     p4_x, p3_x = p43_gates
@@ -382,9 +382,7 @@ def draw(layout):
     tail_y = centre(n2_cuts[0][-1])
     landing(cell, n2[0], tail_y)
     via1(cell, n2[0], tail_y)
-    tail_bottom = row.TAIL_Y - VIA / 2 - cap
-    rect(cell, METAL2, n2[0] - 0.10, tail_bottom, n2[0] + 0.10,
-         max(tail_y + VIA / 2 + cap, tail_bottom + MIN_COLUMN))
+    column(cell, n2[0], tail_y, row.TAIL_Y)
     via2(cell, n2[0], row.TAIL_Y)
     pad(cell, row.TAIL_Y, n2[0] - VIA / 2 - cap, WIDTH)
 
@@ -501,7 +499,7 @@ def draw(layout):
     # ---------------------------------------------------------------- ports
 
     row.label(cell, METAL2, "PRE", PRE_X, 0.20)
-    row.label(cell, METAL3, "ML", 0.10, row.WL_Y)
+    row.label(cell, METAL3, "ML", 0.10, row.ML_Y)
     row.label(cell, METAL1, "M1", WIDTH - 0.05, chain_y)
     row.label(cell, METAL3, "FOOT", WIDTH - 0.10, row.FOOT_Y)
     row.label(cell, METAL3, "TAIL", WIDTH - 0.10, row.TAIL_Y)

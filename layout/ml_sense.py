@@ -85,8 +85,8 @@ TRACKS = {
     "ml":        (4.10, [ML_X]),
 }
 
-ML_Y         = row.WL_Y
-MATCH_Y      = row.M2_Y
+ML_Y         = row.ML_Y
+MATCH_Y      = row.MATCH_Y
 
 # ---------------------------------------------------------------------------
 # Devices: side, gate x, l, w, contacts, gate track

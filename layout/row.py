@@ -32,13 +32,19 @@ NMOS_REGION = (0.80, 3.09)      # N+ Activ, 0.31 clear of the NWell
 PMOS_REGION = (3.71, 5.00)      # P+ Activ, 0.31 inside the NWell, 0.30 of pSD over gates
 
 # Metal3 tracks along the row, centre y, 0.20 wide, drawn by the word
+# TAIL falls by a full swing in every segment-1 hit, so it runs apart from M2
+# and RM, and each of those lies between two VSS shields. RM then sees the
+# same neighbours as M2, as the replica needs.
 TRACK_WIDTH = 0.20
 FOOT_Y = 1.05                   # FOOT return, control to bit 0, segment 1 only
-SHIELD_Y = 1.55                 # VSS, so that RM sees a quiet neighbour as M2 sees WL
+SHIELD_Y = 1.55                 # VSS, tied in the control cell and the end cell
 RM_Y = 2.05                     # replica wire, a copy of M2 over the whole row
-TAIL_Y = 2.55
+SHIELD_MIDDLE_Y = 2.55          # VSS, tied in the end cell
 M2_Y = 3.05
-WL_Y = 3.55                     # bit cells; ML crosses sense to control at this height
+SHIELD_TOP_Y = 3.55             # VSS, tied in the end cell
+TAIL_Y = 4.05
+ML_Y = 3.55                     # sense to control only, left of the shields
+MATCH_Y = 3.05                  # sense cell only, left of the tracks
 
 # Metal1 chain pins at the cell edges, TOP left and BOT right; M1 at the control
 CHAIN_Y = (0.80, 1.00)
