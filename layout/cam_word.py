@@ -9,7 +9,7 @@ import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import row       # noqa: E402
-import cam_bit   # noqa: E402
+import bit_cells  # noqa: E402
 import ml_ctrl   # noqa: E402
 import ml_sense  # noqa: E402
 
@@ -18,7 +18,6 @@ import ml_sense  # noqa: E402
 SEGMENT_1 = [3, 2, 1, 0]
 SEGMENT_2 = list(range(4, 16))
 TRACK_START = 0.50          # tracks begin this far inside the control cell
-SHIELDS = (row.SHIELD_Y, row.SHIELD_MIDDLE_Y, row.SHIELD_TOP_Y)
 END_WIDTH = 1.00
 
 # ---------------------------------------------------------------------------
@@ -43,9 +42,9 @@ def band_extent(cell, layer, y):
     return min(box.left for box in boxes), max(box.right for box in boxes)
 
 
-def track(top, y, x1, x2):
+def track(top, y, x1, x2, layer=row.METAL3):
     half = row.TRACK_WIDTH / 2
-    row.box(top, row.METAL3, x1, y - half, x2, y + half)
+    row.box(top, layer, x1, y - half, x2, y + half)
 
 
 def port(top, layer, name, x, y):
@@ -53,20 +52,17 @@ def port(top, layer, name, x, y):
 
 
 def end_cell(layout):
-    """Ties and a VSS riser to the three shield tracks at the far end of the row."""
+    """Ties and a VSS stack up to the Metal4 shield, at the far end of the row."""
     cell = layout.create_cell("cam_word_end")
     row.frame(cell, END_WIDTH)
     x = END_WIDTH / 2
-    row.box(cell, row.METAL2, x - 0.10, 0.055, x + 0.10, max(SHIELDS) + 0.145)
-    square(cell, row.METAL1, x, 0.20, (0.36, 0.26))
-    square(cell, row.VIA1, x, 0.20, (0.19, 0.19))
-    for y in SHIELDS:
-        square(cell, row.VIA2, x, y, (0.19, 0.19))
+    y = row.SHIELD_TRACK_Y
+    row.box(cell, row.METAL2, x - 0.10, 0.055, x + 0.10, y + 0.145)
+    row.box(cell, row.METAL1, x - 0.18, 0.07, x + 0.18, 0.33)
+    row.box(cell, row.METAL3, x - 0.145, y - 0.40, x + 0.145, y + 0.145)
+    for layer, cut_y in ((row.VIA1, 0.20), (row.VIA2, y - 0.25), (row.VIA3, y)):
+        row.box(cell, layer, x - 0.095, cut_y - 0.095, x + 0.095, cut_y + 0.095)
     return cell
-
-
-def square(cell, layer, x, y, size):
-    row.box(cell, layer, x - size[0] / 2, y - size[1] / 2, x + size[0] / 2, y + size[1] / 2)
 
 
 # ---------------------------------------------------------------------------
@@ -77,9 +73,9 @@ def square(cell, layer, x, y, size):
 def draw(layout):
     sense = ml_sense.draw(layout)
     control = ml_ctrl.draw(layout)
-    xnor = cam_bit.draw_xnor(layout)
-    xnor_foot = cam_bit.draw_xnor_foot(layout)
-    xor = cam_bit.draw_xor(layout)
+    xnor = bit_cells.draw_xnor(layout)
+    xnor_foot = bit_cells.draw_xnor_foot(layout)
+    xor = bit_cells.draw_xor(layout)
     top = layout.create_cell("cam_word")
 
     # cells
@@ -89,32 +85,41 @@ def draw(layout):
     bits_x = control_x + ml_ctrl.WIDTH
     bit_x = {}
     for slot, bit in enumerate(SEGMENT_1 + SEGMENT_2):
-        bit_x[bit] = bits_x + slot * cam_bit.PITCH
+        bit_x[bit] = bits_x + slot * bit_cells.PITCH
         cell = xnor_foot if bit == 0 else xnor if bit < 4 else xor
         place(top, cell, bit_x[bit])
-    end_x = bits_x + 16 * cam_bit.PITCH
+    end_x = bits_x + 16 * bit_cells.PITCH
     track_x = control_x + ml_ctrl.WIDTH - TRACK_START
 
-    # end cell, which ties the shields
-    place(top, end_cell(layout), end_x)
-
     # row tracks
-    # RM is drawn as an exact copy of M2 (same metal, span and neighbours) so
-    # that its extracted load follows M2 at every corner.
-    for y in (row.M2_Y, row.TAIL_Y, row.RM_Y):
-        track(top, y, track_x, end_x)
-    for y in SHIELDS:
-        track(top, y, track_x, end_x + END_WIDTH / 2 + 0.15)
+    # RM is drawn as an exact copy of M2 (same metal, span and spacing) so that
+    # its extracted load follows M2 at every corner.
+    # M2 and RM leave the control cell's Metal3 pads on Metal4 and step to
+    # their tracks
+    control_right = control_x + ml_ctrl.WIDTH
+    for pad_y, y, x in ((row.M2_PAD_Y, row.M2_Y, control_right - 1.10),
+                        (row.RM_PAD_Y, row.RM_Y, control_right - 0.30)):
+        row.box(top, row.VIA3, x - 0.095, pad_y - 0.095, x + 0.095, pad_y + 0.095)
+        half = row.TRACK_WIDTH / 2
+        row.box(top, row.METAL4, x - half, min(y, pad_y) - half - 0.045, x + half,
+                max(y, pad_y) + half + 0.045)
+        track(top, y, x - half, end_x, row.METAL4)
+    track(top, row.TAIL_Y, track_x, end_x)
+
+    # shield between M2 and RM, tied to VSS in the end cell
+    place(top, end_cell(layout), end_x)
+    track(top, row.SHIELD_TRACK_Y, control_right + 0.05, end_x + END_WIDTH / 2 + 0.145,
+          row.METAL4)
     foot_left, foot_right = band_extent(xnor_foot, row.METAL3, row.FOOT_Y)
     track(top, row.FOOT_Y, track_x, bit_x[0] + foot_right)
 
     # ports
     middle = row.HEIGHT / 2
     for bit in range(16):
-        lines = cam_bit.XNOR_COLUMNS if bit < 4 else cam_bit.XOR_COLUMNS
+        lines = bit_cells.XNOR_COLUMNS if bit < 4 else bit_cells.XOR_COLUMNS
         for name, x in lines.items():
             port(top, row.METAL2, f"{name}{bit}", bit_x[bit] + x, middle)
-    port(top, row.METAL1, "WL", bit_x[15] + cam_bit.WL_CONTACT[0], cam_bit.WL_CONTACT[1])
+    port(top, row.METAL1, "WL", bit_x[15] + bit_cells.WL_CONTACT[0], bit_cells.WL_CONTACT[1])
     port(top, row.METAL2, "PRE", control_x + ml_ctrl.PRE_X, middle)
     port(top, row.METAL2, "LCK", ml_sense.LCK_X, middle)
     port(top, row.METAL3, "MATCH", 0.10, row.MATCH_Y)

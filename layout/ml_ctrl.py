@@ -205,8 +205,8 @@ def draw(layout):
     gate_cut(cell, n3_x, b_y)
     track(cell, TRACK_B, p4_x - CUT / 2 - cap, n3_x + VIA / 2 + cap)
     via1(cell, n3_x, b_y)
-    column(cell, n3_x, row.M2_Y, b_y)
-    via2(cell, n3_x, row.M2_Y)
+    column(cell, n3_x, row.M2_PAD_Y, b_y)
+    via2(cell, n3_x, row.M2_PAD_Y)
     m2_track_left = n3_x - VIA / 2 - cap
 
     # N4 gate (EVL) on track A
@@ -327,8 +327,8 @@ def draw(layout):
     gate_cut(cell, rm_cut_x, b_y)
     track(cell, TRACK_B, rm_cut_x - 0.30, rm_cut_x + 0.15)
     via1(cell, rm_cut_x, b_y)
-    column(cell, rm_cut_x, row.RM_Y, b_y)
-    via2(cell, rm_cut_x, row.RM_Y)
+    column(cell, rm_cut_x, row.RM_PAD_Y, b_y)
+    via2(cell, rm_cut_x, row.RM_PAD_Y)
     rm_track_left = rm_cut_x - VIA / 2 - cap
 
     # ---------------------------------------------------------------- replica pull-down XRPD
@@ -399,8 +399,8 @@ def draw(layout):
          load_cut_y + CUT / 2)
     landing(cell, load_cut_x, load_cut_y)
     via1(cell, load_cut_x, load_cut_y)
-    column(cell, load_cut_x, load_cut_y, row.RM_Y)
-    via2(cell, load_cut_x, row.RM_Y)
+    column(cell, load_cut_x, load_cut_y, row.RM_PAD_Y)
+    via2(cell, load_cut_x, row.RM_PAD_Y)
 
     # source and drain both at VSS: bottom bar into the rail, top bar via the shield stack
     count = int((LOAD_W - 2 * ENCLOSURE - CUT) / CUT_PITCH + 1e-6) + 1
@@ -472,13 +472,13 @@ def draw(layout):
     landing(cell, pr[1], pr_y)
     via1(cell, pr[1], pr_y)
     via1(cell, pr[1], centre(top_line))
-    via2(cell, pr[1], row.RM_Y)
-    column(cell, pr[1], row.RM_Y, pr_y)
+    via2(cell, pr[1], row.RM_PAD_Y)
+    column(cell, pr[1], row.RM_PAD_Y, pr_y)
     p2_y = centre(p2_cuts[0][0])
     landing(cell, p2[0], p2_y)
     via1(cell, p2[0], p2_y)
-    via2(cell, p2[0], row.M2_Y)
-    column(cell, p2[0], row.M2_Y, p2_y)
+    via2(cell, p2[0], row.M2_PAD_Y)
+    column(cell, p2[0], row.M2_PAD_Y, p2_y)
     for x, cuts in ((pr[0], pr_cuts[0]), (p2[1], p2_cuts[1])):
         rect(cell, METAL1, x - CUT / 2, cuts[0][0] - cap, x + CUT / 2, vdd_rail[0])
 
@@ -493,8 +493,8 @@ def draw(layout):
 
     # ---------------------------------------------------------------- Metal3 tracks
 
-    pad(cell, row.M2_Y, m2_track_left, WIDTH)
-    pad(cell, row.RM_Y, rm_track_left, WIDTH)
+    pad(cell, row.M2_PAD_Y, m2_track_left, WIDTH)
+    pad(cell, row.RM_PAD_Y, rm_track_left, WIDTH)
 
     # ---------------------------------------------------------------- ports
 
@@ -503,7 +503,7 @@ def draw(layout):
     row.label(cell, METAL1, "M1", WIDTH - 0.05, chain_y)
     row.label(cell, METAL3, "FOOT", WIDTH - 0.10, row.FOOT_Y)
     row.label(cell, METAL3, "TAIL", WIDTH - 0.10, row.TAIL_Y)
-    row.label(cell, METAL3, "M2", WIDTH - 0.10, row.M2_Y)
+    row.label(cell, METAL3, "M2", WIDTH - 0.10, row.M2_PAD_Y)
     row.label(cell, METAL1, "VDD", WIDTH / 2, centre(vdd_rail))
     row.label(cell, METAL1, "VSS", WIDTH / 2, centre(row.VSS_RAIL))
     if m1_x + CUT / 2 + ENCLOSURE + PMOS_INSET > WIDTH + 1e-6:

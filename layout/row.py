@@ -14,10 +14,12 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
 PSD = (14, 0)
 BOUNDARY = (189, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
-LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
+LABEL = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 
 # frame, um from the lower-left corner of each cell
 HEIGHT = 6.00
@@ -31,20 +33,25 @@ PMOS_PSD = (3.40, 5.30)         # every PMOS lies inside; 0.35 clear of the well
 NMOS_REGION = (0.80, 3.09)      # N+ Activ, 0.31 clear of the NWell
 PMOS_REGION = (3.71, 5.00)      # P+ Activ, 0.31 inside the NWell, 0.30 of pSD over gates
 
-# Metal3 tracks along the row, centre y, 0.20 wide, drawn by the word
-# TAIL falls by a full swing in every segment-1 hit, so it runs apart from M2
-# and RM, and each of those lies between two VSS shields. RM then sees the
-# same neighbours as M2, as the replica needs.
+# Tracks along the row, centre y, 0.20 wide, drawn by the word
+# M2 and RM run on Metal4, 2.0 um apart with a VSS shield between them, so
+# that RM is a copy of M2 in metal, length and spacing and neither kicks the
+# other when both fall. M2 runs low, so that its risers stay short and away
+# from the TAIL risers. TAIL falls by a full swing in every segment-1 hit and
+# runs on Metal3, far up.
 TRACK_WIDTH = 0.20
-FOOT_Y = 1.05                   # FOOT return, control to bit 0, segment 1 only
-SHIELD_Y = 1.55                 # VSS, tied in the control cell and the end cell
-RM_Y = 2.05                     # replica wire, a copy of M2 over the whole row
-SHIELD_MIDDLE_Y = 2.55          # VSS, tied in the end cell
-M2_Y = 3.05
-SHIELD_TOP_Y = 3.55             # VSS, tied in the end cell
-TAIL_Y = 4.05
-ML_Y = 3.55                     # sense to control only, left of the shields
-MATCH_Y = 3.05                  # sense cell only, left of the tracks
+FOOT_Y = 1.05                   # Metal3, FOOT return, control to bit 0
+M2_Y = 0.65                     # Metal4
+SHIELD_TRACK_Y = 1.65           # Metal4, VSS, tied in the end cell
+RM_Y = 2.65                     # Metal4
+TAIL_Y = 5.05                   # Metal3
+
+# Metal3 pads inside the control and sense cells only
+SHIELD_Y = 1.55                 # VSS stub of the control cell, no track
+RM_PAD_Y = 2.05
+M2_PAD_Y = 3.05
+ML_Y = 3.55                     # sense to control
+MATCH_Y = 3.05                  # sense cell, left edge
 
 # Metal1 chain pins at the cell edges, TOP left and BOT right; M1 at the control
 CHAIN_Y = (0.80, 1.00)

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# cam_bit.py    XNOR and XOR CAM bit cells at one pitch
+# bit_cells.py    XNOR and XOR CAM bit cells at one pitch
 # ---------------------------------------------------------------------------
 
 import os
@@ -33,6 +33,7 @@ LINE         = 0.20          # Metal1 and Metal2 lines
 STEP         = 0.285         # contact to gate centre
 VIA_PAD      = (0.36, 0.26)  # Metal1 under Via1
 RISER_MIN    = 0.72          # Metal2 area at 0.20 wide
+UPPER_OFFSET = 0.40          # Via3 left of its Via2, away from the TAIL riser
 
 # ---------------------------------------------------------------------------
 # Columns, x of centre
@@ -51,8 +52,7 @@ LEFT_X, GATE_LEFT_X, C_X, GATE_RIGHT_X, RIGHT_X = COMPARE
 XOR_COLUMNS  = {"BL": BL_X, "BLB": BLB_X, "SL": LEFT_X, "SLB": RIGHT_X}
 XNOR_COLUMNS = {"BL": BL_X, "BLB": BLB_X, "SLB": LEFT_X, "SL": RIGHT_X}
 
-# stacks to the row tracks, between BLB and the compare lines
-M2_STACK_X   = 3.09
+# TAIL stack to its track, between BLB and the compare lines
 TAIL_STACK_X = 3.50
 
 # XNOR chain device in the same gap
@@ -131,15 +131,26 @@ def gate(cell, x, y1, y2, length=LENGTH):
     row.box(cell, row.GATPOLY, x - length / 2, y1, x + length / 2, y2)
 
 
-def stack(cell, x, via1_y, via2_y, track_y, name):
-    """Via1 on Metal1, a Metal2 riser, Via2 and a Metal3 pad on a row track."""
+def stack(cell, x, via1_y, via2_y, track_y, name, upper=False):
+    """Via1 on Metal1, a Metal2 riser, Via2 and a Metal3 pad on a row track.
+
+    With upper, the Metal3 pad reaches left to a Via3 and a Metal4 pad.
+    """
     low, high = min(via1_y, via2_y), max(via1_y, via2_y)
     bottom = low - VIA / 2 - VIA_END
     vline(cell, row.METAL2, x, bottom, max(high + VIA / 2 + VIA_END, bottom + RISER_MIN))
     via1(cell, x, via1_y)
     square(cell, row.VIA2, x, via2_y, VIA)
-    hline(cell, row.METAL3, track_y, x - 0.40, x + 0.40, row.TRACK_WIDTH)
-    row.label(cell, row.METAL3, name, x, track_y)
+    if not upper:
+        hline(cell, row.METAL3, track_y, x - 0.40, x + 0.40, row.TRACK_WIDTH)
+        row.label(cell, row.METAL3, name, x, track_y)
+        return
+    via3_x = x - UPPER_OFFSET
+    hline(cell, row.METAL3, track_y, via3_x - VIA / 2 - VIA_END, x + VIA / 2 + VIA_END + 0.28,
+          row.TRACK_WIDTH)
+    square(cell, row.VIA3, via3_x, track_y, VIA)
+    hline(cell, row.METAL4, track_y, via3_x - 0.40, via3_x + 0.40, row.TRACK_WIDTH)
+    row.label(cell, row.METAL4, name, via3_x, track_y)
 
 
 # ---------------------------------------------------------------------------
@@ -247,10 +258,10 @@ def draw_xor(layout):
     hline(cell, row.METAL1, contact_y, TAIL_STACK_X, tail_x)
     stack(cell, TAIL_STACK_X, contact_y, row.TAIL_Y, row.TAIL_Y, "TAIL")
 
-    # M2 to its track, under the pull-down
+    # M2 to its track, below the pull-down and clear of the TAIL riser
     vline(cell, row.METAL1, drain_x, LOW_ROUTE_Y - LINE / 2, contact_y)
-    hline(cell, row.METAL1, LOW_ROUTE_Y, M2_STACK_X, drain_x + LINE / 2)
-    stack(cell, M2_STACK_X, LOW_ROUTE_Y, row.M2_Y, row.M2_Y, "M2")
+    hline(cell, row.METAL1, LOW_ROUTE_Y, C_X, drain_x + LINE / 2, VIA_PAD[1])
+    stack(cell, C_X, LOW_ROUTE_Y, row.M2_Y, row.M2_Y, "M2", upper=True)
 
     # word-line contact
     x, y = WL_CONTACT
