@@ -6,8 +6,8 @@
 
 * clock input
 * One inverter drives both branches, so PRE is two stages from the pin.
-XC1P CKB CLK VDD VDD sg13_lv_pmos w=3.00u l=0.13u    $ LCK and PRE inverters, about 25 fF
-XC1N CKB CLK VSS VSS sg13_lv_nmos w=3.00u l=0.13u    $ strong fall: CLK rising starts evaluation
+XC1P CKB CLK VDD VDD sg13_lv_pmos w=4.00u l=0.13u    $ LCK and PRE inverters, about 30 fF
+XC1N CKB CLK VSS VSS sg13_lv_nmos w=4.00u l=0.13u    $ strong fall: CLK rising starts evaluation
 
 * latch clock
 XC2P LCK CKB VDD VDD sg13_lv_pmos w=3.00u l=0.13u    $ 16 latch clocks and the pulse gate, about 40 fF
@@ -16,8 +16,8 @@ XC2N LCK CKB VSS VSS sg13_lv_nmos w=2.00u l=0.13u
 * precharge
 * Skewed: PRE rises fast to start evaluation and falls slower than LCK, so
 * the latch has closed before P3 lifts a hit ML.
-XC4P PRE CKB VDD VDD sg13_lv_pmos w=12.0u l=0.13u    $ P1 to P3, N1 and the replica precharge of 16 words,
-XC4N PRE CKB VSS VSS sg13_lv_nmos w=3.00u l=0.13u    $ about 150 fF
+XC4P PRE CKB VDD VDD sg13_lv_pmos w=18.0u l=0.13u    $ P1 to P3, N1, the replica precharge and the wire of 16 words,
+XC4N PRE CKB VSS VSS sg13_lv_nmos w=4.00u l=0.13u    $ about 120 fF
 
 * word-line pulse
 * WLP = LCK AND NOT(LCK delayed by three long-channel inverters). The width
