@@ -103,7 +103,7 @@ def set_pulldown(tree, width):
         if count == 0:
             raise ValueError(f"no pull-down in {name}")
         path.write_text(text)
-    for name in ("layout/cam_bit.py", "layout/ml_ctrl.py"):
+    for name in ("layout/bit_cells.py", "layout/ml_ctrl.py"):
         path = tree / name
         if path.exists():
             text, count = re.subn(r"^(PULLDOWN_W\s*=\s*)\S+", rf"\g<1>{width}",
@@ -130,13 +130,19 @@ def netlist(tree):
 def record_pulldown():
     rows = []
     for width in PULLDOWN_WIDTHS:
-        tree = copy_tree(f"pulldown_{width}")
-        set_pulldown(tree, width)
-        build(tree)
-        sim(tree, tree / "build" / "droop", "droop", "ff_hot")
-        sim(tree, tree / "build" / "delay", "delay", "ss_cold", ["temp=-40,125"])
-        droop = collect(tree / "build" / "droop", "droop", ["droop_mv"])
-        delay = collect(tree / "build" / "delay", "delay", ["match_delay_ns", "evl_after_m2_ns"])
+        try:
+            tree = copy_tree(f"pulldown_{width}")
+            set_pulldown(tree, width)
+            build(tree)
+            sim(tree, tree / "build" / "droop", "droop", "ff_hot")
+            sim(tree, tree / "build" / "delay", "delay", "ss_cold", ["temp=-40,125"])
+            droop = collect(tree / "build" / "droop", "droop", ["droop_mv"])
+            delay = collect(tree / "build" / "delay", "delay",
+                            ["match_delay_ns", "evl_after_m2_ns"])
+        except (RuntimeError, KeyError, FileNotFoundError, ValueError,
+                subprocess.CalledProcessError) as error:
+            rows.append([width, f"failed: {error}", "", "", "", ""])
+            continue
         cells = [width, figure(droop[0][1][0])]
         for _, (match, lead) in delay:
             cells += [figure(match), figure(lead)]

@@ -62,7 +62,8 @@ def wrap(words, first="+", width=96):
 
 
 def cell_node(word, bit, side):
-    return f"v({MACRO}.xarray.xw{word}.xb{bit}.{side})"
+    """A stored node of the drawn word, whose extraction names it bit_side."""
+    return f"v({MACRO}.xarray.xw{word}.xb{bit}_{side})"
 
 
 def search_times(index):
