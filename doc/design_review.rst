@@ -47,8 +47,8 @@ that covers it. A run marked pending is listed in signoff/pending.
        ff_hot, 130 to 330 mV over 10 ns.
      - serious
      - Pull-downs 0.20 um wide and 0.18 um long.
-     - droop bench at ff_hot; the width record at 0.15, 0.3 and 0.5 um is
-       pending.
+     - droop bench at ff_hot; doc/records/pulldown.md at 0.15, 0.20, 0.30
+       and 0.50 um (make record-pulldown).
    * - R4
      - The co-simulated pass, a race fault with 200 samples and the other
        runs exceed the CI budget.
@@ -73,7 +73,8 @@ that covers it. A run marked pending is listed in signoff/pending.
      - minor
      - The drawn cam_word gets layout and parasitics in the models
        configuration and a configuration of kind analog of its own.
-     - pending, the word is not drawn yet.
+     - signoff run on signoff/cam_word.toml (DRC, LVS, word_droop) and on
+       signoff/abecam.toml, every bench on the extracted word.
    * - R8
      - The 35 % energy stretch cannot close when both words carry the same
        search-line share.
@@ -181,19 +182,23 @@ gives each finding in the same form.
        for the extracted word.
      - serious
      - Two-stage precharge buffer with a skewed PRE inverter (1.085 ns at
-       ss, 125 C on the schematic). Pull-down widths were recorded and kept
-       at 0.20 um.
+       ss, 125 C on the schematic, 1.462 ns on the extracted word).
+       Pull-down widths were recorded and kept at 0.20 um.
      - rows match_delay and match_delay_stretch on the extracted word;
        doc/attempts/match_delay.md; doc/records/pulldown.md.
    * - L5
      - The replica was sized to an estimate of the M2 wire, and the EVL lead
        was 20 ps in the worst sample.
      - serious
-     - RM runs on a drawn copy of the M2 track (same metal, span and
-       spacing, a quiet line on its far side as M2 has WL), with twelve
-       drawn off drains, and the replica N2 is drawn beside N2.
+     - RM runs on a drawn copy of the M2 track (Metal4, same length and
+       spacing, a VSS shield between them), with twelve drawn off drains,
+       and the replica N2 is drawn beside N2. On the extracted word the
+       lead is -37 to 246 ps over the 200 race runs, negative in 27 of them
+       (21 at ff_hot), where P4 holds the line at 0.94 VDD or more. A slower
+       replica costs match delay, which has 38 ps left
+       (doc/attempts/match_delay.md).
      - race bench on the extracted word, five corners, 40 samples, printing
-       evl_after_m2_ns.
+       evl_after_m2_ns; race_hold and race_fall met.
    * - L6
      - A key that changes at CLK falling after a hit pulls the hit M2 down
        and lifts the hit ML through P4.
@@ -207,7 +212,8 @@ gives each finding in the same form.
      - minor
      - Droop is taken from the highest level after release, or from VDD
        where that is higher.
-     - rows droop and word_droop.
+     - rows droop and word_droop, both missed on the extracted word and
+       pending (doc/attempts/droop.md).
    * - L8
      - wsearch launched DIN and the key 1.25 ns before CLK rose, not at the
        1.0 ns setup limit.

@@ -75,10 +75,10 @@ def sim(tree, out, bench, corner, at=()):
                "--out", str(out)]
     for item in at:
         command += ["--at", item]
+    # A row missed makes signoff exit non-zero, and a record keeps misses, so
+    # the runs are judged by the figures that collect() finds in their logs.
     done = subprocess.run(command, cwd=tree, capture_output=True, text=True)
     (out.parent / (out.name + ".log")).write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise RuntimeError(f"{' '.join(command)} failed in {tree}")
 
 
 def copy_tree(name):

@@ -43,62 +43,82 @@ The macro is built from the blocks below, one subcircuit a file in cells/.
 | write_driver | DIN and WE to BL and BLB |
 | cam_array, abecam | 16 words, and the macro with its periphery |
 
-## 2. Results
+## 2. Drawn word
 
-The table below is signoff's spec/table.md from `signoff run
-signoff/abecam.toml` in `.ci/run` on a clean clone of commit da53e3d. Every
-figure comes from the schematic, with junction areas and estimated wire
-loads; none comes from an extracted layout, because cam_word is not drawn
-yet, although the specification gives match delay, charge sharing and droop
-on the extracted layout. Rows marked not measured have no bench yet and are
-listed in signoff/pending. The final verdict of that run was SIGNOFF OPEN,
-which is not a sign-off.
+cam_word is drawn by layout/cam_word.py, a klayout.db script that draws the
+cells in layout/bit_cells.py, layout/ml_ctrl.py and layout/ml_sense.py and
+tiles them into one row, written to build/gds/cam_word.gds. The GDS is built
+by `make layout` and never committed. From left to right the row holds
+ml_sense, ml_ctrl, bits 3 to 0 (the NAND chain, bit 3 next to M1) and bits 4
+to 15 (the NOR block, bit 15 at the far end), with an end cell that ties the
+shield. The picture below (doc/cam_word.png, made by `make picture` from the
+GDS) shows the row.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| whole macro writes a pattern and searches it; wrong match bits, typical corner alone | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| whole macro writes a pattern and searches it; wrong match bits, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| words times segment cases (miss-miss, miss-match, match-miss, match-match) that the searches reach | at least 64 | 64 | word cases | tt | 64 | 64 | met on the schematic |
-| energy per search, random keys at 200 MHz, 1.2 V, 27 C, transistors | at most 2 | 0.87601 | pJ | tt | 0.87601 | 0.87601 | met on the schematic |
-| precharge release to the match line crossing VDD/2, slow corner at 1.08 V, both ends of temperature, extracted | at most 1.5 | 1.3888 | ns | ss_cold temp=125 | 1.358 | 1.3888 | met on the schematic |
-| least match line level in the worst charge-sharing pattern, fast corner at 125 C, both supply ends, extracted | at least 0.75 | 0.99764 | VDD | ff_hot vdd=1.32 sample 39 | 0.99764 | 0.99822 | met on the schematic |
-| least level of a line that must hold high in the race pattern, until the latch samples | at least 0.75 | 0.97951 | VDD | fs_hot sample 8 | 0.97951 | 0.98721 | met on the schematic |
-| level of a line that must fall in the race pattern, when the latch samples | at most 0.25 | 0.00024561 | VDD | ff_hot sample 31 | 3.8675e-05 | 0.00024561 | met on the schematic |
-| droop of a held-high line over 10 ns of evaluation, fast corner, 1.32 V, 125 C, extracted | at most 120 | 24.527 | mV | ff_hot | 24.527 | 24.527 | met on the schematic |
-| write then search of the critical word, slow corner, 1.08 V, -40 C, transistors | at most 0 | 0 | errors | ss_cold sample 1 | 0 | 0 | met on the schematic |
-| model match delay against transistors at the same corner, parameters from that corner's block runs | at most 15 |  | % |  |  |  | not measured |
-| full checkerboard and walking-one sequence on the model, self-checking bench | at most 0 |  | failures |  |  |  | not measured |
-| outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| one checkerboard and inverse pass, sequencer in Verilator through d_cosim, transistor array, typical | at most 0 |  | failures |  |  |  | not measured |
-| routed sequencer, sg13g2_stdcell, stock flow | at most 0 |  | violations |  |  |  | not measured |
-| worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| match delay, slow corner, extracted | at most 1 | 1.3888 | ns | ss_cold temp=125 | 1.358 | 1.3888 | missed on the schematic (stretch) |
-| model search energy of a word against a NOR-type word of the same cells | at most 35 |  | % |  |  |  | not measured (stretch) |
-| one search per key column that the lookup never changes, each hitting only the word that holds that one-bit change | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| back-to-back writes with inputs switching at CLK falling, then a search; wrong stored bits and match outcomes | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| word-line pulse end at VDD/2 to CLK falling at the pin, both writes | at least 0.3 | 0.59656 | ns | ss_cold | 0.59656 | 1.2095 | met on the schematic |
+![cam_word](doc/cam_word.png)
 
-## 3. Setup
+The row is 6.0 um high and 102.7 um long. signoff's cam_word.area_um2 is
+680 um2, so the 16 rows of the array take about 10,900 um2 before the
+periphery. The bit cells are 5.40 um wide, twice the first estimate, because
+the storage pair, the compare pair and the stacks to the row tracks sit side
+by side. SL, SLB, BL and BLB cross the row on Metal2 at the bit pitch, and the
+word line runs in GatPoly from edge to edge, with its contact in each XOR
+cell. Every cell carries substrate and well ties under its rails, so no
+device is more than 3 um from a tie.
 
-The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT,
-python3 with pytest, and `signoff`, the sign-off command, which is a
-required tool. Only a last line of SIGNOFF PASS from `signoff run` is signed
-off. SIGNOFF OPEN means that every failure is on the list in signoff/pending.
+The tracks along the row are listed below.
+
+| Net | Layer | Height (um) | Span |
+|---|---|---|---|
+| FOOT | Metal3 | 1.05 | ml_ctrl to bit 0 |
+| M2 | Metal4 | 0.65 | ml_ctrl to bit 15 |
+| VSS shield | Metal4 | 1.65 | ml_ctrl to the end cell |
+| RM | Metal4 | 2.65 | ml_ctrl to bit 15 |
+| TAIL | Metal3 | 5.05 | ml_ctrl to bit 15 |
+
+RM is the replica's copy of the M2 wire: the same metal, length and spacing,
+with the shield between them, so that its extracted load follows M2 at every
+corner. Its twelve off drains, its pull-down copy and its N2 copy are drawn
+in ml_ctrl as the real devices are. TAIL falls by a full swing in every
+segment-1 hit, so it runs far from M2 and RM (doc/failures/tail-coupling.md).
+The extraction gives M2 17.6 fF, RM 13.9 fF plus the gate load XRC, and
+TAIL 25.3 fF. cells/cam_word.sp holds the devices exactly as drawn, with no
+wire estimate, and is the schematic that LVS compares.
+
+signoff/cam_word.toml judges the drawn row as an analog block: zero errors
+in both KLayout decks, an LVS match, and its droop row on the extracted
+row. signoff/abecam.toml gives cam_word its layout with parasitics "c", so
+every bench of the macro simulates the extracted word. The loads of the 14
+words that the short benches do not simulate (benches/column_rig.sp) are the
+device charge of one word plus the line's capacitance in the extracted word.
+
+## 3. Results
+
+RESULTS_TABLE
+
+## 4. Setup
+
+The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, a
+Python with the klayout module ($PYTHON_EXE), python3 with venv, make, and
+`signoff`, the sign-off command, which is a required tool. Only a last line
+of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
+every failure is on the list in signoff/pending.
 
 The lookup on the whole macro at tt is run with
 
-    signoff sim signoff/abecam.toml lookup --corner tt --samples 0
+    make layout && signoff sim signoff/abecam.toml lookup --corner tt --samples 0
 
 and the tests with
 
     make test
 
-`make sim-BENCH CORNER=ss_cold` runs one bench at one corner, `make decks`
-writes the generated whole-macro decks again, and `make signoff` runs every
-check. `.ci/run` does all of this from a clean clone.
+which makes its own venv under build/venv with a pinned pytest, so it runs
+with an empty HOME. `.ci/run` calls exactly that command. `make sim-BENCH
+CORNER=ss_cold` runs one bench at one corner, `make decks` writes the
+generated whole-macro decks again, `make signoff` runs every check of both
+configurations, and `make record-pulldown` and `make record-crossings` make
+the records under doc/records/, which are too long for CI.
 
-## 4. Ports
+## 5. Ports
 
 The macro has the ports below. Buses are written bit by bit in SPICE.
 
@@ -118,44 +138,43 @@ closes from an early tap of the clock buffer. MATCH is valid from 2.2 ns
 after CLK rises until the next rising edge. A write cycle writes the
 addressed word during the word-line pulse, and its MATCH is not defined.
 
-## 5. Benches
+## 6. Benches
 
 Every bench is a plain ngspice deck in benches/. The short benches simulate
 the critical word, the one farthest from the drivers, beside a second word,
 with the real drivers and the capacitive loads of the other 14 words
 (benches/column_rig.sp). The whole-macro decks lookup, energy and columns
 are written by python/make_decks.py from the plans in python/abecam/plan.py,
-and python/post_match.py reads their match vectors.
+and python/post_match.py reads their match vectors. Every bench that prints
+a match reads MATCH 2.2 ns after CLK rises and just before the next rise.
 
 The table below gives each bench, its content and its run time per
-simulation in the same run, on one ngspice thread each, with all of CI on
-8 cores taking 23 minutes.
+simulation, on one ngspice thread each, with eight runs at a time.
 
-| Bench | Content | Runs | Seconds a run |
-|---|---|---|---|
-| lookup | whole macro, 16 writes and 4 searches, 100 ns | 5 corners | 412 to 489 |
-| energy | whole macro preloaded by .ic, 2 warm-up and 16 random searches | tt | 351 |
-| columns | whole macro preloaded by .ic, 15 searches of the fixed key columns | tt | 315 |
-| delay | hit word and far-end one-bit miss, from CLK rising at the pin | ss_cold, -40 and 125 C | 21 to 22 |
-| race | hit word and far-end one-bit miss, held and falling lines | 5 corners, 40 samples | 15 to 24 |
-| cshare | charge-sharing word after a bit-3 miss, key at the setup limit | ff_hot, 1.08 and 1.32 V, 40 samples | 15 to 20 |
-| droop | hit M2 and segment-1-miss ML held for 10 ns | ff_hot | 13 |
-| wsearch | write of all 16 bits, then one search with a hit and a miss | ss_cold, 40 samples | 21 to 25 |
-| write_hold | two writes with inputs switching at CLK falling, then a search | tt, ss_cold, ff_hot, sf_cold | 18 to 21 |
+BENCH_TABLE
 
 The delay and race benches run one deck, benches/search.sp. The race bench
-also prints the least ML level of the one-bit-miss word, the
-times at which its M2 falls below 0.35 V and its EVL rises, and their
-difference, which was 20 to 211 ps over the 200 runs. The cshare bench
-prints the least M1 level against an estimate of the M1 inverter's trip.
-The project's own rows key_columns, write_hold and write_hold_wl_end are
-defined in signoff/abecam.toml.
+also prints the times at which the one-bit-miss M2 falls below 0.35 V and
+its EVL rises, and their difference. Over the 200 runs on the extracted word
+that lead was -37 to 246 ps. In 27 runs (21 of the 40 samples at ff_hot, 4
+at sf_cold and 2 at tt) N4 opened before M2 had passed 0.35 V, and P4 held
+the one-bit-miss ML at 0.94 VDD or more, so at those points the race rows
+hold with P4 as their guard. A slower replica would cost match delay, which
+has 38 ps left, so the lead waits for a shorter row. The race bench also
+prints the time from the latch closing to the hit ML rising in precharge,
+at least 0.19 ns. The cshare bench prints the least M1 level against an
+estimate of the M1 inverter's trip. The write_hold bench ends with a search
+whose key switches at CLK falling after a hit, and prints the word-line
+pulse width. The project's own rows key_columns, write_hold,
+write_hold_slow, write_hold_wl_end, write_hold_slow_wl_end,
+write_hold_wl_width and lookup_slow_hot are defined in signoff/abecam.toml.
 
-## 6. Open items
+## 7. Open items
 
 Every part not built yet and every row not met is listed with its reason in
-signoff/pending, which CI prints. The cam_word layout is not drawn yet, so
-every figure above comes from the schematic with estimated wire loads,
-including the rows that the specification gives on the extracted layout.
-Design failures met so far are described in doc/failures/, and the design
-review of the plan is in doc/design_review.rst.
+signoff/pending, which CI prints. The droop row is missed on the extracted
+word (doc/attempts/droop.md). The model, the self-test sequencer with its
+flow and co-simulation, two of the four planted faults and the datasheet are
+not built yet. Design failures met so far are described in doc/failures/,
+the attempts at missed rows in doc/attempts/, the records made outside CI in
+doc/records/, and the design review in doc/design_review.rst.

@@ -25,3 +25,23 @@ replica, whose fixed gate load XRC stays, and the lead of EVL over the
 one-bit-miss M2 falls from 0.129 ns to 0.064 ns at ss, 125 C. The race
 guard at ff_hot under mismatch was 20 ps at 0.20 um, so attempt 3 was not
 taken into the design. The design keeps 0.20 um pull-downs.
+
+On the extracted word the row was met, with less margin than the schematic
+promised, and each attempt below was run the same way on the extraction.
+
+| Attempt | Layout | -40 C (ns) | 125 C (ns) | EVL lead ff_hot (ns) | Result |
+|---|---|---|---|---|---|
+| 4 | first drawn row, Metal3 tracks 0.5 um apart, TAIL between RM and M2 | 1.865 | 1.866 | | missed |
+| 5 | TAIL apart, RM and M2 1.0 um apart on Metal3 | 2.160 | 1.485 | -0.033 | missed at -40 C |
+| 6 | M2 and RM on Metal4 with a shield, short M2 risers, PRE inverter 18 um for the extracted PRE load | 1.444 | 1.462 | 0.003 | met |
+| 7 | attempt 6 with 3.69 um bit cells, row 76 um | 1.358 | 1.380 | -0.020 | met, not taken |
+| 8 | attempt 7 with XRC 2.25 um wide | 1.512 | 1.538 | 0.062 | missed |
+
+The drawn row is about twice as long as the first estimate, so M2 carries
+about 18 fF and TAIL 25 fF against 8 and 7 fF, and the replica carries the
+same wire. The lead of EVL over the one-bit-miss M2 costs match delay one
+for one, so attempt 6 leaves 38 ps of match delay and a lead that mismatch
+takes below zero in 27 of the 200 race runs, where P4 holds the line.
+Attempts 7 and 8 show that a shorter row buys about 80 ps, which a replica
+load between the two would turn into lead. They were run outside the
+design tree and are not taken yet.

@@ -1,42 +1,42 @@
 # crossings record
 
-Made by `make record-crossings` (python/record.py) at commit 48be320, on the schematic cam_word, with `signoff sim` and no mismatch. Status: complete.
+Made by `make record-crossings` (python/record.py) at commit bbea24f with uncommitted changes, on the extracted cam_word, with `signoff sim` and no mismatch. Status: complete.
 
 ## race bench
 
 | Point | match_delay_ns | hold_min_frac | fall_max_frac | evl_after_m2_ns | match_errors |
 |---|---|---|---|---|---|
-| ss_cold_temp_-40.0_vdd_1.08 | 1.053 | 0.9854 | 0.003845 | 0.1472 | 0 |
-| ss_cold_temp_-40.0_vdd_1.32 | 0.6493 | 0.9838 | 0.003754 | 0.07583 | 0 |
-| ss_cold_temp_125.0_vdd_1.08 | 1.085 | 0.9824 | 0.003928 | 0.1291 | 0 |
-| ss_cold_temp_125.0_vdd_1.32 | 0.7342 | 0.9809 | 0.003572 | 0.06238 | 0 |
-| ff_hot_temp_-40.0_vdd_1.08 | 0.6587 | 0.9866 | 0.004174 | 0.08509 | 0 |
-| ff_hot_temp_-40.0_vdd_1.32 | 0.4494 | 0.9854 | 0.003754 | 0.04482 | 0 |
-| ff_hot_temp_125.0_vdd_1.08 | 0.6988 | 0.9837 | 0.002712 | 0.07765 | 0 |
-| ff_hot_temp_125.0_vdd_1.32 | 0.5244 | 0.9832 | 0.001574 | 0.0464 | 0 |
-| sf_cold_temp_-40.0_vdd_1.08 | 0.8627 | 0.986 | 0.004034 | 0.1031 | 0 |
-| sf_cold_temp_-40.0_vdd_1.32 | 0.5521 | 0.985 | 0.003754 | 0.04835 | 0 |
-| sf_cold_temp_125.0_vdd_1.08 | 0.8786 | 0.983 | 0.003033 | 0.07565 | 0 |
-| sf_cold_temp_125.0_vdd_1.32 | 0.6228 | 0.9817 | 0.002041 | 0.03866 | 0 |
-| fs_hot_temp_-40.0_vdd_1.08 | 0.8037 | 0.9854 | 0.003959 | 0.1221 | 0 |
-| fs_hot_temp_-40.0_vdd_1.32 | 0.5268 | 0.9849 | 0.00392 | 0.06455 | 0 |
-| fs_hot_temp_125.0_vdd_1.08 | 0.845 | 0.983 | 0.003963 | 0.1142 | 0 |
-| fs_hot_temp_125.0_vdd_1.32 | 0.6064 | 0.9819 | 0.003474 | 0.06476 | 0 |
+| ss_cold_temp_-40.0_vdd_1.08 | 1.444 | 0.9459 | 0.008567 | 0.1559 | 0 |
+| ss_cold_temp_-40.0_vdd_1.32 | 0.8742 | 0.9457 | 0.004019 | 0.05027 | 0 |
+| ss_cold_temp_125.0_vdd_1.08 | 1.462 | 0.9456 | 0.003308 | 0.09773 | 0 |
+| ss_cold_temp_125.0_vdd_1.32 | 0.9841 | 0.9454 | 0.00434 | 0.01214 | 0 |
+| ff_hot_temp_-40.0_vdd_1.08 | 0.8548 | 0.9446 | 0.002478 | 0.05807 | 0 |
+| ff_hot_temp_-40.0_vdd_1.32 | 0.581 | 0.9446 | 0.006315 | 0.01337 | 0 |
+| ff_hot_temp_125.0_vdd_1.08 | 0.9139 | 0.9415 | 0.01149 | 0.03866 | 0 |
+| ff_hot_temp_125.0_vdd_1.32 | 0.6871 | 0.9415 | 0.01833 | 0.002992 | 0 |
+| sf_cold_temp_-40.0_vdd_1.08 | 1.153 | 0.9468 | 0.002192 | 0.06642 | 0 |
+| sf_cold_temp_-40.0_vdd_1.32 | 0.7292 | 0.9466 | 0.007628 | 0.005902 | 0 |
+| sf_cold_temp_125.0_vdd_1.08 | 1.167 | 0.9471 | 0.01248 | 0.01119 | 0 |
+| sf_cold_temp_125.0_vdd_1.32 | 0.8273 | 0.9466 | 0.01917 | -0.0255 | 0 |
+| fs_hot_temp_-40.0_vdd_1.08 | 1.064 | 0.9436 | 0.00919 | 0.1206 | 0 |
+| fs_hot_temp_-40.0_vdd_1.32 | 0.6884 | 0.9435 | 0.004093 | 0.0434 | 0 |
+| fs_hot_temp_125.0_vdd_1.08 | 1.114 | 0.9424 | 0.003424 | 0.09572 | 0 |
+| fs_hot_temp_125.0_vdd_1.32 | 0.799 | 0.9424 | 0.003194 | 0.03206 | 0 |
 
 ## cshare bench
 
 | Point | ml_min_frac | cs_m1_margin_frac | match_errors |
 |---|---|---|---|
-| ff_hot_temp_-40.0_vdd_1.08 | 0.9876 | 0.6959 | 0 |
-| ff_hot_temp_-40.0_vdd_1.32 | 0.9883 | 0.6696 | 0 |
-| ff_hot_temp_125.0_vdd_1.08 | 0.9864 | 0.6007 | 0 |
-| ff_hot_temp_125.0_vdd_1.32 | 0.9861 | 0.5931 | 0 |
+| ff_hot_temp_-40.0_vdd_1.08 | 0.9202 | 0.6814 | 0 |
+| ff_hot_temp_-40.0_vdd_1.32 | 0.9219 | 0.6618 | 0 |
+| ff_hot_temp_125.0_vdd_1.08 | 0.9231 | 0.5844 | 0 |
+| ff_hot_temp_125.0_vdd_1.32 | 0.9261 | 0.5878 | 0 |
 
 ## droop bench
 
 | Point | droop_mv | miss_m1_min |
 |---|---|---|
-| ff_hot_temp_-40.0_vdd_1.08 | 35.79 | 1.13 |
-| ff_hot_temp_-40.0_vdd_1.32 | 48.31 | 1.381 |
-| ff_hot_temp_125.0_vdd_1.08 | 50.26 | 1.11 |
-| ff_hot_temp_125.0_vdd_1.32 | 57.77 | 1.355 |
+| ff_hot_temp_-40.0_vdd_1.08 | 107.8 | 1.158 |
+| ff_hot_temp_-40.0_vdd_1.32 | 133.5 | 1.412 |
+| ff_hot_temp_125.0_vdd_1.08 | 110.4 | 1.124 |
+| ff_hot_temp_125.0_vdd_1.32 | 135.8 | 1.37 |
