@@ -36,7 +36,7 @@ The macro is built from the blocks below, one subcircuit a file in cells/.
 | cam_xor | 6T storage, transmission-gate XOR compare, M2 pull-down |
 | ml_ctrl | precharge P1 to P3, chain foot N1, M1 inverter, tail N2, discharge N4 and N3, restore P4, RM replica and EVL inverter |
 | ml_sense | skewed sense inverter with keeper, static match latch |
-| cam_word | one word with its estimated wire loads |
+| cam_word | one word row, drawn by layout/cam_word.py and simulated from its extraction |
 | sl_driver | tapered KEY to SL and SLB drivers |
 | pre_driver | clock buffer for PRE and the latch clock LCK, self-timed word-line pulse WLP |
 | row_decoder | static predecode and 16 word-line gates with WE and WLP |
@@ -93,7 +93,52 @@ device charge of one word plus the line's capacitance in the extracted word.
 
 ## 3. Results
 
-RESULTS_TABLE
+The tables below are signoff's spec/table.md from `signoff run
+signoff/abecam.toml` and `signoff run signoff/cam_word.toml` in `.ci/run` on
+a clean clone of commit 942b169, which took 42 minutes on 8 cores. Every
+figure of a transistor row comes from the extracted cam_word (parasitics
+"c") with the periphery (pre_driver, row_decoder, sl_driver, write_driver)
+as schematics with their junction areas; signoff words this as "on the
+schematic" because the periphery is not drawn. Rows marked not measured have
+no bench yet and are listed in signoff/pending. The final verdict of both
+runs was SIGNOFF OPEN, which is not a sign-off.
+
+The macro configuration gave the rows below.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole macro writes a pattern and searches it; wrong match bits, typical corner alone | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| whole macro writes a pattern and searches it; wrong match bits, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| words times segment cases (miss-miss, miss-match, match-miss, match-match) that the searches reach | at least 64 | 64 | word cases | tt | 64 | 64 | met on the schematic |
+| energy per search, random keys at 200 MHz, 1.2 V, 27 C, transistors | at most 2 | 1.3642 | pJ | tt | 1.3642 | 1.3642 | met on the schematic |
+| precharge release to the match line crossing VDD/2, slow corner at 1.08 V, both ends of temperature, extracted | at most 1.5 | 1.4616 | ns | ss_cold temp=125 | 1.4435 | 1.4616 | met on the schematic |
+| least match line level in the worst charge-sharing pattern, fast corner at 125 C, both supply ends, extracted | at least 0.75 | 0.92066 | VDD | ff_hot vdd=1.08 sample 23 | 0.92066 | 0.9284 | met on the schematic |
+| least level of a line that must hold high in the race pattern, until the latch samples | at least 0.75 | 0.93971 | VDD | ff_hot sample 16 | 0.93971 | 0.9472 | met on the schematic |
+| level of a line that must fall in the race pattern, when the latch samples | at most 0.25 | 0.025864 | VDD | ff_hot sample 10 | 0.00024726 | 0.025864 | met on the schematic |
+| droop of a held-high line over 10 ns of evaluation, fast corner, 1.32 V, 125 C, extracted | at most 120 | 135.79 | mV | ff_hot | 135.79 | 135.79 | missed on the schematic |
+| write then search of the critical word, slow corner, 1.08 V, -40 C, transistors | at most 0 | 0 | errors | ss_cold sample 1 | 0 | 0 | met on the schematic |
+| model match delay against transistors at the same corner, parameters from that corner's block runs | at most 15 |  | % |  |  |  | not measured |
+| full checkerboard and walking-one sequence on the model, self-checking bench | at most 0 |  | failures |  |  |  | not measured |
+| outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
+| one checkerboard and inverse pass, sequencer in Verilator through d_cosim, transistor array, typical | at most 0 |  | failures |  |  |  | not measured |
+| routed sequencer, sg13g2_stdcell, stock flow | at most 0 |  | violations |  |  |  | not measured |
+| worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| match delay, slow corner, extracted | at most 1 | 1.4616 | ns | ss_cold temp=125 | 1.4435 | 1.4616 | missed on the schematic (stretch) |
+| model search energy of a word against a NOR-type word of the same cells | at most 35 |  | % |  |  |  | not measured (stretch) |
+| one search per key column that the lookup never changes, each hitting only the word that holds that one-bit change | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| back-to-back writes and a search with inputs switching at CLK falling; wrong stored bits and MATCH readings | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| back-to-back writes and a search with inputs switching at CLK falling, slow corner at both ends of temperature | at most 0 | 0 | errors | ss_cold temp=-40 | 0 | 0 | met on the schematic |
+| word-line pulse end at VDD/2 to CLK falling at the pin, both writes | at least 0.3 | 1.0941 | ns | sf_cold | 1.0941 | 1.4163 | met on the schematic |
+| word-line pulse end at VDD/2 to CLK falling at the pin, both writes, slow corner at both ends of temperature | at least 0.3 | 0.46725 | ns | ss_cold temp=125 | 0.46725 | 0.75809 | met on the schematic |
+| word-line pulse width at VDD/2, both writes, fast corner | at least 0.5 | 0.65095 | ns | ff_hot | 0.65095 | 0.65095 | met on the schematic |
+| whole macro writes a pattern and searches it; wrong match bits, slow corner at 125 C | at most 0 | 0 | bits | ss_cold temp=125 | 0 | 0 | met on the schematic |
+
+The drawn word alone gave the row below, after zero DRC errors in both KLayout decks and an LVS match.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| droop of a held-high line of the drawn word over 10 ns of evaluation, extracted | at most 120 | 135.79 | mV | ff_hot | 102.22 | 135.79 | missed |
 
 ## 4. Setup
 
@@ -151,7 +196,17 @@ a match reads MATCH 2.2 ns after CLK rises and just before the next rise.
 The table below gives each bench, its content and its run time per
 simulation, on one ngspice thread each, with eight runs at a time.
 
-BENCH_TABLE
+| Bench | Content | Runs | Seconds a run |
+|---|---|---|---|
+| lookup | whole macro, 16 writes and 4 searches, 100 ns | 5 corners and ss at 125 C | 510 to 653 |
+| energy | whole macro preloaded by .ic, 2 warm-up and 16 random searches | tt | 476 |
+| columns | whole macro preloaded by .ic, 15 searches of the fixed key columns | tt | 423 |
+| delay | hit word and far-end one-bit miss, from CLK rising at the pin | ss_cold, -40 and 125 C | 32 to 42 |
+| race | hit word and far-end one-bit miss, held and falling lines | 5 corners, 40 samples | 23 to 63 |
+| cshare | charge-sharing word after a bit-3 miss, key at the setup limit | ff_hot, 1.08 and 1.32 V, 40 samples | 26 to 43 |
+| droop | hit M2 and segment-1-miss ML held for 10 ns | ff_hot (abecam); tt, ss_cold, ff_hot (cam_word) | 14 to 19 |
+| wsearch | write of all 16 bits at the setup limit, then one search with a hit and a miss | ss_cold, 40 samples | 30 to 43 |
+| write_hold | two writes and a search with inputs switching at CLK falling | tt, ff_hot, sf_cold, ss_cold at -40 and 125 C | 25 to 34 |
 
 The delay and race benches run one deck, benches/search.sp. The race bench
 also prints the times at which the one-bit-miss M2 falls below 0.35 V and
