@@ -89,14 +89,13 @@ def draw(layout):
         cell = xnor_foot if bit == 0 else xnor if bit < 4 else xor
         place(top, cell, bit_x[bit])
     end_x = bits_x + 16 * bit_cells.PITCH
-    track_x = control_x + ml_ctrl.WIDTH - TRACK_START
+    track_x = bits_x - TRACK_START
 
     # row tracks
     # RM is drawn as an exact copy of M2 (same metal, span and spacing) so that
-    # its extracted load follows M2 at every corner.
-    # M2 and RM leave the control cell's Metal3 pads on Metal4 and step to
-    # their tracks
-    control_right = control_x + ml_ctrl.WIDTH
+    # its extracted load follows M2 at every corner. Both leave the control
+    # cell's Metal3 pads on Metal4 and step to their heights.
+    control_right = bits_x
     for pad_y, y, x in ((row.M2_PAD_Y, row.M2_Y, control_right - 1.10),
                         (row.RM_PAD_Y, row.RM_Y, control_right - 0.30)):
         row.box(top, row.VIA3, x - 0.095, pad_y - 0.095, x + 0.095, pad_y + 0.095)
@@ -110,7 +109,7 @@ def draw(layout):
     place(top, end_cell(layout), end_x)
     track(top, row.SHIELD_TRACK_Y, control_right + 0.05, end_x + END_WIDTH / 2 + 0.145,
           row.METAL4)
-    foot_left, foot_right = band_extent(xnor_foot, row.METAL3, row.FOOT_Y)
+    _, foot_right = band_extent(xnor_foot, row.METAL3, row.FOOT_Y)
     track(top, row.FOOT_Y, track_x, bit_x[0] + foot_right)
 
     # ports
