@@ -80,8 +80,9 @@ with the shield between them, so that its extracted load follows M2 at every
 corner. Its twelve off drains, its pull-down copy and its N2 copy are drawn
 in ml_ctrl as the real devices are. TAIL falls by a full swing in every
 segment-1 hit, so it runs far from M2 and RM (doc/failures/tail-coupling.md).
-The extraction gives M2 17.6 fF, RM 13.9 fF plus the gate load XRC, and
-TAIL 25.3 fF. cells/cam_word.sp holds the devices exactly as drawn, with no
+`signoff extract signoff/abecam.toml cam_word` gives M2 17.6 fF, RM
+13.9 fF plus the gate load XRC, and TAIL 25.3 fF, as the sums of the
+extracted capacitors on each net. cells/cam_word.sp holds the devices exactly as drawn, with no
 wire estimate, and is the schematic that LVS compares.
 
 signoff/cam_word.toml judges the drawn row as an analog block: zero errors
@@ -210,8 +211,8 @@ simulation, on one ngspice thread each, with eight runs at a time.
 
 The delay and race benches run one deck, benches/search.sp. The race bench
 also prints the times at which the one-bit-miss M2 falls below 0.35 V and
-its EVL rises, and their difference. Over the 200 runs on the extracted word
-that lead was -37 to 246 ps. In 27 runs (21 of the 40 samples at ff_hot, 4
+its EVL rises, and their difference. Over the 200 race runs of the
+clean-clone run above, on the extracted word, that lead was -37 to 246 ps. In 27 runs (21 of the 40 samples at ff_hot, 4
 at sf_cold and 2 at tt) N4 opened before M2 had passed 0.35 V, and P4 held
 the one-bit-miss ML at 0.94 VDD or more, so at those points the race rows
 hold with P4 as their guard. A slower replica would cost match delay, which
