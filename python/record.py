@@ -70,8 +70,8 @@ def figure(value):
     return f"{value:.4g}"
 
 
-def sim(tree, out, bench, corner, at=()):
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0",
+def sim(tree, out, bench, corner, at=(), samples=0):
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", str(samples),
                "--out", str(out)]
     for item in at:
         command += ["--at", item]
@@ -177,7 +177,50 @@ def record_crossings():
     return sections
 
 
-RECORDS = {"pulldown": record_pulldown, "crossings": record_crossings}
+DATASHEET_SUPPLIES = "vdd=1.08,1.2,1.32"
+DATASHEET_TEMPERATURES = "temp=-40,27,125"
+RACE_CORNERS = ["tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot"]
+RACE_SAMPLES = 40
+
+
+def record_datasheet():
+    sections = []
+    tree = copy_tree("datasheet")
+    build(tree)
+
+    # match delay against supply and temperature
+    rows = []
+    for corner in ("tt", "ss_cold"):
+        out = tree / "build" / f"delay_{corner}"
+        sim(tree, out, "delay", corner, [DATASHEET_SUPPLIES, DATASHEET_TEMPERATURES])
+        for point, values in collect(out, "delay", ["match_delay_ns"]):
+            rows.append([point, figure(values[0])])
+    sections.append(("Match delay, delay bench", ["Point", "match_delay_ns"], rows))
+
+    # search energy against supply
+    out = tree / "build" / "energy_tt"
+    sim(tree, out, "energy", "tt", [DATASHEET_SUPPLIES])
+    rows = [[point, figure(values[0])]
+            for point, values in collect(out, "energy", ["search_energy_pj"])]
+    sections.append(("Search energy, energy bench", ["Point", "search_energy_pj"], rows))
+
+    # race levels over the mismatch samples
+    rows = []
+    wanted = ["hold_min_frac", "fall_max_frac", "evl_after_m2_ns"]
+    for corner in RACE_CORNERS:
+        out = tree / "build" / f"race_{corner}"
+        sim(tree, out, "race", corner, samples=RACE_SAMPLES)
+        for point, values in collect(out, "race", wanted):
+            rows.append([point] + [figure(value) for value in values])
+    sections.append((f"Race bench, {RACE_SAMPLES} mismatch samples a corner",
+                     ["Point"] + wanted, rows))
+    return sections
+
+
+MISMATCH = {"datasheet": f"no mismatch except in the race bench ({RACE_SAMPLES} fixed-seed samples)"}
+
+RECORDS = {"pulldown": record_pulldown, "crossings": record_crossings,
+           "datasheet": record_datasheet}
 
 
 def main(argv):
@@ -194,8 +237,9 @@ def main(argv):
             subprocess.CalledProcessError) as error:
         body = f"The sweep stopped: {error}"
         status = "failed"
+    mismatch = MISMATCH.get(name, "no mismatch")
     text = (f"# {name} record\n\nMade by `make record-{name}` (python/record.py) at commit "
-            f"{made}, on the {source}, with `signoff sim` and no mismatch. Status: {status}.\n\n"
+            f"{made}, on the {source}, with `signoff sim` and {mismatch}. Status: {status}.\n\n"
             f"{body}\n")
     (ROOT / "doc" / "records" / f"{name}.md").write_text(text)
     print(text)

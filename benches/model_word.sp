@@ -1,0 +1,121 @@
+abecam model, one word block run
+
+* ---------------------------------------------------------------------------
+* model_word.sp    stage delays and charges of one word
+* ---------------------------------------------------------------------------
+
+* python/model_bench.py adds the corner and the cells, and sets the edge
+* parameters from the clock buffer block run of the same corner.
+
+.param vdd=1.2
+.param clk_ns=0.30 pre_rise_ns=0.10 pre_fall_ns=0.20 pre_fall_at_ns=0.35
++ lck_rise_at_ns=0.25 lck_fall_at_ns=0.20
+.param pre_ramp='pre_rise_ns/0.8*1n' pre_fall_ramp='pre_fall_ns/0.8*1n' lck_ramp='pre_rise_ns/0.8*1n'
+.option method=gear reltol=1e-4
+
+* supply
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+
+* PRE and LCK as the clock buffer gives them, 5 ns cycle, CLK rising at 2.5 ns
+VPRE PRE VSS PULSE(0 {vdd} {2.5n + clk_ns*1n - pre_ramp/2} {pre_ramp} {pre_fall_ramp}
++ {2.5n + (pre_fall_at_ns - clk_ns)*1n - pre_ramp/2 - pre_fall_ramp/2} 5n)
+VLCK LCK VSS PULSE(0 {vdd} {2.5n + lck_rise_at_ns*1n - lck_ramp/2} {lck_ramp} {lck_ramp}
++ {2.5n + (lck_fall_at_ns - lck_rise_at_ns)*1n - lck_ramp} 5n)
+
+* bit lines held by idle write drivers, word line off
+VBL  BL  VSS {vdd}
+VBLB BLB VSS {vdd}
+VWL  WL  VSS 0
+
+* Entry A5C3. Keys, launched 1.25 ns after CLK falls: cycles 0 and 1 miss
+* in bit 0 (segment 1), cycle 2 misses in bit 15 (far end of M2), cycles 3
+* and 4 hit, cycle 5 misses in bit 0 again.
+VK0  SL0  VSS PWL(0 0 11.25n 0 11.30n {vdd} 26.25n {vdd} 26.30n 0)
+VK0B SLB0 VSS PWL(0 {vdd} 11.25n {vdd} 11.30n 0 26.25n 0 26.30n {vdd})
+VK15  SL15  VSS PWL(0 {vdd} 11.25n {vdd} 11.30n 0 16.25n 0 16.30n {vdd})
+VK15B SLB15 VSS PWL(0 0 11.25n 0 11.30n {vdd} 16.25n {vdd} 16.30n 0)
+VK1  SL1  VSS {vdd}
+VK1B SLB1 VSS 0
+VK2  SL2  VSS 0
+VK2B SLB2 VSS {vdd}
+VK3  SL3  VSS 0
+VK3B SLB3 VSS {vdd}
+VK4  SL4  VSS 0
+VK4B SLB4 VSS {vdd}
+VK5  SL5  VSS 0
+VK5B SLB5 VSS {vdd}
+VK6  SL6  VSS {vdd}
+VK6B SLB6 VSS 0
+VK7  SL7  VSS {vdd}
+VK7B SLB7 VSS 0
+VK8  SL8  VSS {vdd}
+VK8B SLB8 VSS 0
+VK9  SL9  VSS 0
+VK9B SLB9 VSS {vdd}
+VK10  SL10  VSS {vdd}
+VK10B SLB10 VSS 0
+VK11  SL11  VSS 0
+VK11B SLB11 VSS {vdd}
+VK12  SL12  VSS 0
+VK12B SLB12 VSS {vdd}
+VK13  SL13  VSS {vdd}
+VK13B SLB13 VSS 0
+VK14  SL14  VSS 0
+VK14B SLB14 VSS {vdd}
+
+* the word
+XW BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL
++ BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB WL
++ SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
++ SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
++ PRE LCK MATCH VDD VSS cam_word
+CM MATCH VSS 5f                  $ output routing and a flip-flop input
+
+.ic v(xw.xb0.d)={vdd} v(xw.xb0.db)=0 v(xw.xb1.d)={vdd} v(xw.xb1.db)=0 v(xw.xb2.d)=0 v(xw.xb2.db)={vdd} v(xw.xb3.d)=0 v(xw.xb3.db)={vdd}
++ v(xw.xb4.d)=0 v(xw.xb4.db)={vdd} v(xw.xb5.d)=0 v(xw.xb5.db)={vdd} v(xw.xb6.d)={vdd} v(xw.xb6.db)=0 v(xw.xb7.d)={vdd} v(xw.xb7.db)=0
++ v(xw.xb8.d)={vdd} v(xw.xb8.db)=0 v(xw.xb9.d)=0 v(xw.xb9.db)={vdd} v(xw.xb10.d)={vdd} v(xw.xb10.db)=0 v(xw.xb11.d)=0 v(xw.xb11.db)={vdd}
++ v(xw.xb12.d)=0 v(xw.xb12.db)={vdd} v(xw.xb13.d)={vdd} v(xw.xb13.db)=0 v(xw.xb14.d)=0 v(xw.xb14.db)={vdd} v(xw.xb15.d)={vdd} v(xw.xb15.db)=0
+
+.tran 5p 32.5n
+.save v(pre) v(lck) v(match) v(xw.m1) v(xw.m2) v(xw.ml) v(xw.xctrl.m1b) v(xw.xctrl.rm) v(xw.xctrl.evl) i(vdd)
+
+* stage delays of the hit after a miss, cycle 3 (PRE rising near 17.8 ns)
+.meas tran t_pre when v(pre)='0.5*vdd'           rise=1 from=17.5n to=20n
+.meas tran t_m1  when v(xw.m1)='0.5*vdd'         fall=1 from=17.5n to=20n
+.meas tran t_m1b when v(xw.xctrl.m1b)='0.5*vdd'  rise=1 from=17.5n to=20n
+.meas tran t_rm  when v(xw.xctrl.rm)='0.5*vdd'   fall=1 from=17.5n to=20n
+.meas tran t_evl when v(xw.xctrl.evl)='0.5*vdd'  rise=1 from=17.5n to=20n
+.meas tran t_ml  when v(xw.ml)='0.5*vdd'         fall=1 from=17.5n to=20n
+.meas tran t_match when v(match)='0.5*vdd'       rise=1 from=17.5n to=20n
+.meas tran chain_ns param='(t_m1 - t_pre)*1e9'
+.meas tran m1_ns    param='(t_m1b - t_m1)*1e9'
+.meas tran rm_ns    param='(t_rm - t_m1b)*1e9'
+.meas tran evl_ns   param='(t_evl - t_rm)*1e9'
+.meas tran ml_ns    param='(t_ml - t_evl)*1e9'
+.meas tran sense_ns param='(t_match - t_ml)*1e9'
+
+* M2 of the far-end one-bit miss, cycle 2
+.meas tran t_m1b_miss when v(xw.xctrl.m1b)='0.5*vdd' rise=1 from=12.5n to=15n
+.meas tran t_m2_miss  when v(xw.m2)='0.5*vdd'        fall=1 from=12.5n to=15n
+.meas tran m2_ns param='(t_m2_miss - t_m1b_miss)*1e9'
+
+* charge from VDD in each cycle, CLK rising to CLK rising
+.meas tran q1 integ i(vdd) from=7.5n  to=12.5n
+.meas tran q2 integ i(vdd) from=12.5n to=17.5n
+.meas tran q3 integ i(vdd) from=17.5n to=22.5n
+.meas tran q4 integ i(vdd) from=22.5n to=27.5n
+.meas tran q5 integ i(vdd) from=27.5n to=32.5n
+.meas tran miss_fc         param='-q1*1e15'
+.meas tran segment2_miss_fc param='-q2*1e15'
+.meas tran hit_first_fc    param='-q3*1e15'
+.meas tran hit_again_fc    param='-q4*1e15'
+.meas tran miss_first_fc   param='-q5*1e15'
+
+* MATCH at the end of each searched cycle, as bits
+.meas tran match_c2 find v(match) at=17.4n
+.meas tran match_c3 find v(match) at=22.4n
+.meas tran match_c4 find v(match) at=27.4n
+.meas tran match_c5 find v(match) at=32.4n
+
+.end
