@@ -11,6 +11,7 @@ module bist_tb;
   localparam realtime SETTLE    = 0.1;
   localparam int      STEPS     = 68;
   localparam int      PAIR      = 36;
+  localparam int      LATENCY   = 1;      // MATCH is compared one falling edge after its capture
   localparam int      LIMIT     = 200;
   localparam int      TRAILER   = 4;
   localparam int      REPORTS   = 20;
@@ -250,9 +251,9 @@ module bist_tb;
       if (pass !== 1'b1)    failure($sformatf("PASS %b at the end", pass));
       if (fail !== 1'b0)    failure($sformatf("FAIL %b at the end", fail));
       if (cb_done !== 1'b1) failure($sformatf("CB_DONE %b at the end", cb_done));
-      if (pass_cycle != STEPS)
-        failure($sformatf("PASS rose in cycle %0d, expected %0d", pass_cycle, STEPS));
-      if (cb_done_cycle != pair_last || pair_last != PAIR)
+      if (pass_cycle != STEPS + LATENCY)
+        failure($sformatf("PASS rose in cycle %0d, expected %0d", pass_cycle, STEPS + LATENCY));
+      if (cb_done_cycle != pair_last + LATENCY || pair_last != PAIR)
         failure($sformatf("CB_DONE rose in cycle %0d, the pair's last check in %0d",
                           cb_done_cycle, pair_last));
     end else begin
@@ -263,7 +264,7 @@ module bist_tb;
         failure("no search met the stuck MATCH bits");
       else if (fail_idx !== 4'(miss_index))
         failure($sformatf("FAIL_IDX %0d, expected %0d", fail_idx, miss_index));
-      if (fail_cycle != first_miss)
+      if (fail_cycle != first_miss + LATENCY)
         failure($sformatf("FAIL rose in cycle %0d, the first wrong search in %0d",
                           fail_cycle, first_miss));
     end

@@ -101,15 +101,24 @@ module abecam_bist (
   end
 
   // -------------------------------------------------------------------------
-  // Capture and launch on CLK falling
+  // Capture, compare and launch on CLK falling
   // -------------------------------------------------------------------------
   // MATCH of the search that ran while CLK was high is valid at this edge,
   // and the macro needs no hold, so the next inputs are launched on it too.
+  // MATCH is valid only 0.3 ns before the edge, so it goes straight into
+  // match_seen and is compared one edge later; a failure therefore stops
+  // the sequence one step after the failing search.
+
+  logic [15:0] match_seen;
+  logic        seen_check;
+  logic        seen_cb_last;
+  logic        seen_last;
+  logic [15:0] seen_expected;
 
   // The case inequality counts an unknown MATCH in simulation as a failure,
   // so a dead array cannot pass; synthesis reads it as an inequality.
   logic mismatch;
-  assign mismatch = check && (match !== expected);
+  assign mismatch = seen_check && (match_seen !== seen_expected);
 
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -119,6 +128,11 @@ module abecam_bist (
       check_cb_last <= 1'b0;
       check_last    <= 1'b0;
       expected      <= 16'h0000;
+      match_seen    <= 16'h0000;
+      seen_check    <= 1'b0;
+      seen_cb_last  <= 1'b0;
+      seen_last     <= 1'b0;
+      seen_expected <= 16'h0000;
       key           <= 16'h0000;
       din           <= 16'h0000;
       we            <= 1'b0;
@@ -133,6 +147,9 @@ module abecam_bist (
       check         <= 1'b0;
       check_cb_last <= 1'b0;
       check_last    <= 1'b0;
+      seen_check    <= 1'b0;
+      seen_cb_last  <= 1'b0;
+      seen_last     <= 1'b0;
       we            <= 1'b0;
       pass          <= 1'b0;
       fail          <= 1'b0;
@@ -141,17 +158,24 @@ module abecam_bist (
     end else begin
 
       // capture
+      match_seen    <= match;
+      seen_check    <= check && !fail && !mismatch;
+      seen_cb_last  <= check_cb_last;
+      seen_last     <= check_last;
+      seen_expected <= expected;
+
+      // compare
       if (mismatch) begin
         fail     <= 1'b1;
-        fail_idx <= lowest_set(match ^ expected);
+        fail_idx <= lowest_set(match_seen ^ seen_expected);
       end
-      if (check_cb_last && !mismatch)
+      if (seen_check && seen_cb_last && !mismatch)
         cb_done <= 1'b1;
-      if (check_last && !mismatch)
+      if (seen_check && seen_last && !mismatch)
         pass <= 1'b1;
 
       // launch
-      if (state != DONE && !mismatch) begin
+      if (state != DONE && !fail && !mismatch) begin
         if (step == LAST_STEP)
           state <= DONE;
         else

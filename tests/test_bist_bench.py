@@ -83,7 +83,7 @@ def test_clean_run_passes(tmp_path):
     assert result.returncode == 0, result.stderr
     figures = bist_bench.read_figures(result.stdout, ["failures", "reset_unknowns"])
     assert figures == {"failures": 0, "reset_unknowns": 0,
-                       "sequence_cycles": 68, "cb_done_cycle": 36}
+                       "sequence_cycles": 69, "cb_done_cycle": 37}
 
 
 # ---------------------------------------------------------------------------
