@@ -63,7 +63,13 @@ TRACK_B   = (3.62, 3.83)
 TRACK_PRE = (4.02, 4.23)
 
 WIDTH = 9.35
-PRE_X = 0.30
+
+# PRE crosses the cell on Metal2 between the TAIL and RM risers. Beside the
+# ML risers of this cell and of ml_sense it kicked a held ML about 0.15 V
+# above VDD at ff_hot. N1 takes PRE over a Metal3 bridge along the VSS rail.
+PRE_X        = 6.58
+PRE_BRIDGE_Y = 0.25
+N1_GATE_X    = 0.30
 
 # P+ Activ keeps this far from the cell sides, where the frame's pSD and
 # NWell end when the cell is checked alone
@@ -233,13 +239,19 @@ def draw(layout):
     # The PRE contact sits over the source column, raised 0.08 above the rule
     # so that its Metal1 clears the source strap.
     pre_cut_y = NMOS_BOTTOM + N1_W + CUT_TO_ACTIV + CUT / 2 + 0.08
-    rect(cell, GATPOLY, PRE_X - 0.15, pre_cut_y - 0.15, n1_gates[0] + GATE_L / 2, pre_cut_y + 0.15)
+    rect(cell, GATPOLY, N1_GATE_X - 0.15, pre_cut_y - 0.15, n1_gates[0] + GATE_L / 2,
+         pre_cut_y + 0.15)
     rect(cell, GATPOLY, n1_gates[0] - GATE_L / 2, NMOS_BOTTOM + N1_W, n1_gates[0] + GATE_L / 2,
          pre_cut_y)
-    gate_cut(cell, PRE_X, pre_cut_y)
+    gate_cut(cell, N1_GATE_X, pre_cut_y)
     pre_via_y = pre_cut_y + 0.205
-    rect(cell, METAL1, PRE_X - 0.13, pre_cut_y - CUT / 2, PRE_X + 0.13, pre_via_y + VIA / 2 + cap)
-    via1(cell, PRE_X, pre_via_y)
+    rect(cell, METAL1, N1_GATE_X - 0.13, pre_cut_y - CUT / 2, N1_GATE_X + 0.13,
+         pre_via_y + VIA / 2 + cap)
+    via1(cell, N1_GATE_X, pre_via_y)
+    column(cell, N1_GATE_X, PRE_BRIDGE_Y, pre_via_y)
+    via2(cell, N1_GATE_X, PRE_BRIDGE_Y)
+    pad(cell, PRE_BRIDGE_Y, N1_GATE_X - VIA / 2 - cap, PRE_X + VIA / 2 + cap)
+    via2(cell, PRE_X, PRE_BRIDGE_Y)
     rect(cell, METAL2, PRE_X - 0.10, 0.0, PRE_X + 0.10, row.HEIGHT)
 
     # ---------------------------------------------------------------- off drains XRJ
@@ -488,7 +500,7 @@ def draw(layout):
     for x, width in pre_gates:
         rect(cell, GATPOLY, x - GATE_L / 2, pre_y, x + GATE_L / 2, pmos_bottom(width))
         gate_cut(cell, x, pre_y)
-    track(cell, TRACK_PRE, PRE_X - VIA / 2 - cap, p1_x + CUT / 2 + cap)
+    track(cell, TRACK_PRE, p3_x - CUT / 2 - cap, p1_x + CUT / 2 + cap)
     via1(cell, PRE_X, pre_y)
 
     # ---------------------------------------------------------------- Metal3 tracks

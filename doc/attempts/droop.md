@@ -13,6 +13,7 @@ where that is higher. Each attempt below was run with
 | 2 | first drawn row, Metal3 tracks 0.5 um apart with TAIL between RM and M2 | extracted | 148.9 | 577.3 | missed |
 | 3 | TAIL on its own track away from M2, RM and M2 still 1.0 um apart on Metal3 | extracted | 148.0 | 418.1 | missed |
 | 4 | M2 and RM on Metal4 with a VSS shield between, M2 risers clear of TAIL | extracted | 148.3 | 103.6 | missed |
+| 5 | PRE column of ml_ctrl moved between the TAIL and RM risers, N1 fed over a Metal3 bridge | extracted | 48.0 | 106.5 | met |
 
 Attempt 1 is reported from VDD (24.5 mV) in the earlier sign-off, and from
 the highest level (57.8 mV) once that reading was taken.
@@ -24,7 +25,16 @@ holds within 104 mV. The figure left is the ML of the segment-1-miss word,
 which PRE rising kicks 0.15 V above VDD through P3 and about 0.6 fF of wire
 coupling in ml_ctrl, before the keeper takes it back to VDD. On the
 schematic, without that wire, the kick was 59 mV, and 40 mV with a 0.15 um
-P3. The next attempt is to move the PRE column of ml_ctrl away from the ML
-riser and narrow P3. The cause of attempt 0 is described in
-doc/failures/droop-ml-coupling.md, and that of attempts 2 and 3 in
-doc/failures/tail-coupling.md.
+P3.
+
+In attempt 5 the PRE column of ml_ctrl was moved from the left edge, where it
+ran between the ML risers of ml_ctrl and ml_sense, to x = 6.58 um between the
+TAIL and RM risers, and N1 takes PRE over a Metal3 bridge along the VSS rail.
+The extracted PRE to ML capacitance fell from 0.57 fF to 0.04 fF, and the
+held ML now rises 47 mV above VDD instead of 0.15 V, so the droop is set by
+the hit M2. P3 was kept at 0.30 um. The longer PRE wire adds about 1 fF to
+each word, so the match delay at ss_cold rose from 1.462 ns to 1.472 ns at
+125 C.
+
+The cause of attempt 0 is described in doc/failures/droop-ml-coupling.md,
+and that of attempts 2 and 3 in doc/failures/tail-coupling.md.
