@@ -7,7 +7,8 @@ KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG     := signoff/abecam.toml
 WORD       := signoff/cam_word.toml
 CORNER     ?= tt
-BENCHES    := delay race cshare droop wsearch write_hold lookup energy columns
+BENCHES    := delay race cshare droop wsearch write_hold lookup energy columns \
+              model bist cosim flow
 VENV       := build/venv
 
 .PHONY: all layout decks test signoff picture record-pulldown record-crossings record-clock
@@ -62,10 +63,10 @@ test: $(VENV)/ready
 # ---------------------------------------------------------------------------
 
 # one bench at one corner, no mismatch
-$(addprefix sim-,$(BENCHES)): sim-%: layout
+$(addprefix sim-,$(BENCHES)): sim-%: layout cosim
 	signoff sim $(CONFIG) $* --corner $(CORNER) --samples 0
 
-signoff: layout
+signoff: layout cosim
 	signoff run $(WORD)
 	signoff run $(CONFIG)
 
