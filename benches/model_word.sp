@@ -28,13 +28,15 @@ VBL  BL  VSS {vdd}
 VBLB BLB VSS {vdd}
 VWL  WL  VSS 0
 
-* Entry A5C3. Keys, launched 1.25 ns after CLK falls: cycles 0 and 1 miss
-* in bit 0 (segment 1), cycle 2 misses in bit 15 (far end of M2), cycles 3
-* and 4 hit, cycle 5 misses in bit 0 again.
-VK0  SL0  VSS PWL(0 0 11.25n 0 11.30n {vdd} 26.25n {vdd} 26.30n 0)
-VK0B SLB0 VSS PWL(0 {vdd} 11.25n {vdd} 11.30n 0 26.25n 0 26.30n {vdd})
-VK15  SL15  VSS PWL(0 {vdd} 11.25n {vdd} 11.30n 0 16.25n 0 16.30n {vdd})
-VK15B SLB15 VSS PWL(0 0 11.25n 0 11.30n {vdd} 16.25n {vdd} 16.30n 0)
+* Entry A5C3. Keys, launched 1.25 ns after CLK falls: cycles 0 to 2 miss
+* in bit 0 (segment 1), cycle 3 misses in bit 15 (far end of M2), cycles 4
+* and 5 hit. The miss cycle is read in cycle 1, whose window holds no key
+* change: the first segment-2 pull-down to open charges TAIL once, which
+* the macro does not pay again while segment 1 keeps missing.
+VK0  SL0  VSS PWL(0 0 16.25n 0 16.30n {vdd})
+VK0B SLB0 VSS PWL(0 {vdd} 16.25n {vdd} 16.30n 0)
+VK15  SL15  VSS PWL(0 {vdd} 16.25n {vdd} 16.30n 0 21.25n 0 21.30n {vdd})
+VK15B SLB15 VSS PWL(0 0 16.25n 0 16.30n {vdd} 21.25n {vdd} 21.30n 0)
 VK1  SL1  VSS {vdd}
 VK1B SLB1 VSS 0
 VK2  SL2  VSS 0
@@ -80,14 +82,14 @@ CM MATCH VSS 5f                  $ output routing and a flip-flop input
 .tran 5p 32.5n
 .save v(pre) v(lck) v(match) v(xw.m1) v(xw.m2) v(xw.ml) v(xw.xctrl.m1b) v(xw.xctrl.rm) v(xw.xctrl.evl) i(vdd)
 
-* stage delays of the hit after a miss, cycle 3 (PRE rising near 17.8 ns)
-.meas tran t_pre when v(pre)='0.5*vdd'           rise=1 from=17.5n to=20n
-.meas tran t_m1  when v(xw.m1)='0.5*vdd'         fall=1 from=17.5n to=20n
-.meas tran t_m1b when v(xw.xctrl.m1b)='0.5*vdd'  rise=1 from=17.5n to=20n
-.meas tran t_rm  when v(xw.xctrl.rm)='0.5*vdd'   fall=1 from=17.5n to=20n
-.meas tran t_evl when v(xw.xctrl.evl)='0.5*vdd'  rise=1 from=17.5n to=20n
-.meas tran t_ml  when v(xw.ml)='0.5*vdd'         fall=1 from=17.5n to=20n
-.meas tran t_match when v(match)='0.5*vdd'       rise=1 from=17.5n to=20n
+* stage delays of the hit after a miss, cycle 4 (PRE rising near 22.8 ns)
+.meas tran t_pre when v(pre)='0.5*vdd'           rise=1 from=22.5n to=25n
+.meas tran t_m1  when v(xw.m1)='0.5*vdd'         fall=1 from=22.5n to=25n
+.meas tran t_m1b when v(xw.xctrl.m1b)='0.5*vdd'  rise=1 from=22.5n to=25n
+.meas tran t_rm  when v(xw.xctrl.rm)='0.5*vdd'   fall=1 from=22.5n to=25n
+.meas tran t_evl when v(xw.xctrl.evl)='0.5*vdd'  rise=1 from=22.5n to=25n
+.meas tran t_ml  when v(xw.ml)='0.5*vdd'         fall=1 from=22.5n to=25n
+.meas tran t_match when v(match)='0.5*vdd'       rise=1 from=22.5n to=25n
 .meas tran chain_ns param='(t_m1 - t_pre)*1e9'
 .meas tran m1_ns    param='(t_m1b - t_m1)*1e9'
 .meas tran rm_ns    param='(t_rm - t_m1b)*1e9'
@@ -95,22 +97,20 @@ CM MATCH VSS 5f                  $ output routing and a flip-flop input
 .meas tran ml_ns    param='(t_ml - t_evl)*1e9'
 .meas tran sense_ns param='(t_match - t_ml)*1e9'
 
-* M2 of the far-end one-bit miss, cycle 2
-.meas tran t_m1b_miss when v(xw.xctrl.m1b)='0.5*vdd' rise=1 from=12.5n to=15n
-.meas tran t_m2_miss  when v(xw.m2)='0.5*vdd'        fall=1 from=12.5n to=15n
+* M2 of the far-end one-bit miss, cycle 3
+.meas tran t_m1b_miss when v(xw.xctrl.m1b)='0.5*vdd' rise=1 from=17.5n to=20n
+.meas tran t_m2_miss  when v(xw.m2)='0.5*vdd'        fall=1 from=17.5n to=20n
 .meas tran m2_ns param='(t_m2_miss - t_m1b_miss)*1e9'
 
 * charge from VDD in each cycle, CLK rising to CLK rising
 .meas tran q1 integ i(vdd) from=7.5n  to=12.5n
-.meas tran q2 integ i(vdd) from=12.5n to=17.5n
 .meas tran q3 integ i(vdd) from=17.5n to=22.5n
 .meas tran q4 integ i(vdd) from=22.5n to=27.5n
 .meas tran q5 integ i(vdd) from=27.5n to=32.5n
-.meas tran miss_fc         param='-q1*1e15'
-.meas tran segment2_miss_fc param='-q2*1e15'
-.meas tran hit_first_fc    param='-q3*1e15'
-.meas tran hit_again_fc    param='-q4*1e15'
-.meas tran miss_first_fc   param='-q5*1e15'
+.meas tran miss_fc          param='-q1*1e15'
+.meas tran segment2_miss_fc param='-q3*1e15'
+.meas tran hit_first_fc     param='-q4*1e15'
+.meas tran hit_again_fc     param='-q5*1e15'
 
 * MATCH at the end of each searched cycle, as bits
 .meas tran match_c2 find v(match) at=17.4n

@@ -207,7 +207,7 @@ def main():
                        assemble(benches / "model_word.sp", header, netlist, flat, edges),
                        ["chain_ns", "m1_ns", "rm_ns", "evl_ns", "ml_ns", "sense_ns", "m2_ns",
                         "miss_fc", "segment2_miss_fc", "hit_first_fc", "hit_again_fc",
-                        "miss_first_fc", "match_c2", "match_c3", "match_c4", "match_c5"])
+                        "match_c2", "match_c3", "match_c4", "match_c5"])
         m2 = ngspice(folder, "model_m2",
                      assemble(benches / "model_m2.sp", header, netlist, flat),
                      ["m2_ff", "m2_leak_mv"])
@@ -221,8 +221,8 @@ def main():
                              ["match_delay_ns"])
 
         bits = [word[f"match_c{cycle}"] > 0.5 * vdd for cycle in (2, 3, 4, 5)]
-        if bits != [False, True, True, False]:
-            raise BenchError(f"word run read MATCH {bits}, not miss, hit, hit, miss")
+        if bits != [False, False, True, True]:
+            raise BenchError(f"word run read MATCH {bits}, not miss, miss, hit, hit")
 
         charges = word_charges({"miss": word["miss_fc"],
                                 "segment2_miss": word["segment2_miss_fc"],
