@@ -15,7 +15,6 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from abecam import plan  # noqa: E402
 
-PERIPHERY = ["pre_driver", "row_decoder", "sl_driver", "write_driver"]
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
 HIERARCHY = re.compile(r"\b(x\w+)\.(x\w+)\.(\w+)\b", re.IGNORECASE)
 
@@ -102,8 +101,7 @@ def assemble(deck, header, netlist, flat, params=None):
         text = pattern.sub(f"{name}={value:.6g}", text, count=1)
     if flat:
         text = flatten_names(text)
-    cells = "\n".join(f".include {ROOT / 'cells' / (name + '.sp')}" for name in PERIPHERY)
-    return (f"{title}\n.include {header}\n.include {netlist}\n{cells}\n"
+    return (f"{title}\n.include {header}\n.include {netlist}\n"
             f".include {ROOT / 'benches' / 'column_rig.sp'}\n{text}\n")
 
 
