@@ -41,7 +41,10 @@ that covers it. A run marked pending is listed in signoff/pending.
      - The word line is a self-timed pulse WLP that ends at least 0.3 ns
        before CLK falls. The macro needs no hold time.
      - write_hold bench (the project's own row) at tt, ss_cold, ff_hot and
-       sf_cold; co-simulation pending.
+       sf_cold; the sequencer launches and captures on CLK falling, and its
+       SDC times those ports against CLK falling (bist_setup, bist_hold);
+       the cosim bench drives the extracted macro from the sequencer in
+       Verilator through the checkerboard pair (row bist_cosim).
    * - R3
      - Twelve XOR pull-downs of 0.3 to 0.5 um leak 240 to 600 nA from M2 at
        ff_hot, 130 to 330 mV over 10 ns.
@@ -55,7 +58,8 @@ that covers it. A run marked pending is listed in signoff/pending.
      - serious
      - cosim limited to 40 cycles with minutes = 45; faults aimed at
        lookup_typical, match_delay and droop; four lookup searches.
-     - bench run times in the README.
+     - bench run times in the README, including cosim (39.4 cycles,
+       minutes = 45).
    * - R5
      - Eight searches of 16 distinct entries reach only 56 word cases.
      - minor
@@ -81,7 +85,9 @@ that covers it. A run marked pending is listed in signoff/pending.
      - minor
      - The model accounts both words by component, with the NOR word's
        search lines reset in every precharge.
-     - pending, the model is not built yet.
+     - model bench at every corner, printing both words by component;
+       energy_ratio_stretch is missed (about 53 %), as the finding
+       expected.
    * - R9
      - cam_word was counted at 177 transistors.
      - minor
@@ -134,7 +140,11 @@ the same form.
      - The sequencer gets a FAIL output set with FAIL_IDX and a flag for the
        completed checkerboard pair. The co-simulation requires the flag high
        and FAIL low.
-     - pending, the sequencer is not built yet.
+     - bist bench on the model, with a stuck MATCH bit in words 5 and 12
+       and a dead array planted in its copy of the model, each required to
+       raise FAIL (with the right FAIL_IDX) and never PASS or CB_DONE
+       (row bist_model); cosim bench requiring CB_DONE high and FAIL low
+       (row bist_cosim).
 
 3. Review of the first landed macro
 ===================================
@@ -182,7 +192,7 @@ gives each finding in the same form.
        for the extracted word.
      - serious
      - Two-stage precharge buffer with a skewed PRE inverter (1.085 ns at
-       ss, 125 C on the schematic, 1.462 ns on the extracted word).
+       ss, 125 C on the schematic, 1.472 ns on the extracted word).
        Pull-down widths were recorded and kept at 0.20 um.
      - rows match_delay and match_delay_stretch on the extracted word;
        doc/attempts/match_delay.md; doc/records/pulldown.md.
@@ -193,9 +203,9 @@ gives each finding in the same form.
      - RM runs on a drawn copy of the M2 track (Metal4, same length and
        spacing, a VSS shield between them), with twelve drawn off drains,
        and the replica N2 is drawn beside N2. On the extracted word the
-       lead is -37 to 246 ps over the 200 race runs, negative in 27 of them
-       (21 at ff_hot), where P4 holds the line at 0.94 VDD or more. A slower
-       replica costs match delay, which has 38 ps left
+       lead is -33 to 254 ps over the 200 race runs, negative in 22 of them
+       (18 at ff_hot), where P4 holds the line at 0.94 VDD or more. A slower
+       replica costs match delay, which has 28 ps left
        (doc/attempts/match_delay.md).
      - race bench on the extracted word, five corners, 40 samples, printing
        evl_after_m2_ns; race_hold and race_fall met.
@@ -212,8 +222,9 @@ gives each finding in the same form.
      - minor
      - Droop is taken from the highest level after release, or from VDD
        where that is higher.
-     - rows droop and word_droop, both missed on the extracted word and
-       pending (doc/attempts/droop.md).
+     - rows droop and word_droop on the extracted word, met since the PRE
+       column of ml_ctrl was moved away from the ML risers
+       (doc/attempts/droop.md, attempt 5).
    * - L8
      - wsearch launched DIN and the key 1.25 ns before CLK rose, not at the
        1.0 ns setup limit.
@@ -224,4 +235,6 @@ gives each finding in the same form.
      - No bound on the clock's high and low times.
      - minor
      - The datasheet states them, each from a run.
-     - pending, the datasheet is not written yet.
+     - doc/datasheet.md section 4, from doc/records/clock.md (make
+       record-clock): CLK high and low times swept with the write_hold,
+       search and droop benches at ss_cold (both temperatures) and ff_hot.

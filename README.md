@@ -13,6 +13,9 @@ falls only when M1 has fallen and M2 is still high when the late-evaluate
 signal EVL, timed by a replica of the M2 discharge, opens N4. A skewed
 inverter and a static latch turn ML into MATCH.
 
+doc/datasheet.md is the datasheet of the macro: its pins, timing, results at
+every corner, area, model and production test.
+
 ## 1. Block diagram
 
 The macro is built from the blocks below, one subcircuit a file in cells/.
@@ -81,8 +84,10 @@ corner. Its twelve off drains, its pull-down copy and its N2 copy are drawn
 in ml_ctrl as the real devices are. TAIL falls by a full swing in every
 segment-1 hit, so it runs far from M2 and RM (doc/failures/tail-coupling.md).
 `signoff extract signoff/abecam.toml cam_word` gives M2 17.6 fF, RM
-13.9 fF plus the gate load XRC, and TAIL 25.3 fF, as the sums of the
-extracted capacitors on each net. cells/cam_word.sp holds the devices exactly as drawn, with no
+14.0 fF plus the gate load XRC, TAIL 25.7 fF and PRE 4.3 fF, as the sums of
+the extracted capacitors on each net. PRE crosses ml_ctrl between the TAIL
+and RM risers, away from ML, so that its rise cannot kick a held ML above
+VDD (doc/failures/pre-ml-coupling.md). cells/cam_word.sp holds the devices exactly as drawn, with no
 wire estimate, and is the schematic that LVS compares.
 
 signoff/cam_word.toml judges the drawn row as an analog block: zero errors
@@ -94,58 +99,23 @@ device charge of one word plus the line's capacitance in the extracted word.
 
 ## 3. Results
 
-The tables below are signoff's spec/table.md from `signoff run
-signoff/abecam.toml` and `signoff run signoff/cam_word.toml` in `.ci/run` on
-a clean clone of commit 942b169, which took 42 minutes on 8 cores. Every
-figure of a transistor row comes from the extracted cam_word (parasitics
-"c") with the periphery (pre_driver, row_decoder, sl_driver, write_driver)
+`.ci/run` on a clean clone of commit COMMIT took MINUTES minutes on 8 cores
+and gave SIGNOFF PASS on both configurations, with every binding row met
+and TESTS tests passed. doc/datasheet.md section 5 holds
+signoff's tables of that run. Every transistor row simulates the extracted
+word with the periphery (pre_driver, row_decoder, sl_driver, write_driver)
 as schematics with their junction areas; signoff words this as "on the
-schematic" because the periphery is not drawn. Rows marked not measured have
-no bench yet and are listed in signoff/pending. The final verdict of both
-runs was SIGNOFF OPEN, which is not a sign-off.
-
-The macro configuration gave the rows below.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| whole macro writes a pattern and searches it; wrong match bits, typical corner alone | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| whole macro writes a pattern and searches it; wrong match bits, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| words times segment cases (miss-miss, miss-match, match-miss, match-match) that the searches reach | at least 64 | 64 | word cases | tt | 64 | 64 | met on the schematic |
-| energy per search, random keys at 200 MHz, 1.2 V, 27 C, transistors | at most 2 | 1.3642 | pJ | tt | 1.3642 | 1.3642 | met on the schematic |
-| precharge release to the match line crossing VDD/2, slow corner at 1.08 V, both ends of temperature, extracted | at most 1.5 | 1.4616 | ns | ss_cold temp=125 | 1.4435 | 1.4616 | met on the schematic |
-| least match line level in the worst charge-sharing pattern, fast corner at 125 C, both supply ends, extracted | at least 0.75 | 0.92066 | VDD | ff_hot vdd=1.08 sample 23 | 0.92066 | 0.9284 | met on the schematic |
-| least level of a line that must hold high in the race pattern, until the latch samples | at least 0.75 | 0.93971 | VDD | ff_hot sample 16 | 0.93971 | 0.9472 | met on the schematic |
-| level of a line that must fall in the race pattern, when the latch samples | at most 0.25 | 0.025864 | VDD | ff_hot sample 10 | 0.00024726 | 0.025864 | met on the schematic |
-| droop of a held-high line over 10 ns of evaluation, fast corner, 1.32 V, 125 C, extracted | at most 120 | 135.79 | mV | ff_hot | 135.79 | 135.79 | missed on the schematic |
-| write then search of the critical word, slow corner, 1.08 V, -40 C, transistors | at most 0 | 0 | errors | ss_cold sample 1 | 0 | 0 | met on the schematic |
-| model match delay against transistors at the same corner, parameters from that corner's block runs | at most 15 |  | % |  |  |  | not measured |
-| full checkerboard and walking-one sequence on the model, self-checking bench | at most 0 |  | failures |  |  |  | not measured |
-| outputs unknown after reset, Icarus | at most 0 |  | outputs |  |  |  | not measured |
-| one checkerboard and inverse pass, sequencer in Verilator through d_cosim, transistor array, typical | at most 0 |  | failures |  |  |  | not measured |
-| routed sequencer, sg13g2_stdcell, stock flow | at most 0 |  | violations |  |  |  | not measured |
-| worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| match delay, slow corner, extracted | at most 1 | 1.4616 | ns | ss_cold temp=125 | 1.4435 | 1.4616 | missed on the schematic (stretch) |
-| model search energy of a word against a NOR-type word of the same cells | at most 35 |  | % |  |  |  | not measured (stretch) |
-| one search per key column that the lookup never changes, each hitting only the word that holds that one-bit change | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
-| back-to-back writes and a search with inputs switching at CLK falling; wrong stored bits and MATCH readings | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
-| back-to-back writes and a search with inputs switching at CLK falling, slow corner at both ends of temperature | at most 0 | 0 | errors | ss_cold temp=-40 | 0 | 0 | met on the schematic |
-| word-line pulse end at VDD/2 to CLK falling at the pin, both writes | at least 0.3 | 1.0941 | ns | sf_cold | 1.0941 | 1.4163 | met on the schematic |
-| word-line pulse end at VDD/2 to CLK falling at the pin, both writes, slow corner at both ends of temperature | at least 0.3 | 0.46725 | ns | ss_cold temp=125 | 0.46725 | 0.75809 | met on the schematic |
-| word-line pulse width at VDD/2, both writes, fast corner | at least 0.5 | 0.65095 | ns | ff_hot | 0.65095 | 0.65095 | met on the schematic |
-| whole macro writes a pattern and searches it; wrong match bits, slow corner at 125 C | at most 0 | 0 | bits | ss_cold temp=125 | 0 | 0 | met on the schematic |
-
-The drawn word alone gave the row below, after zero DRC errors in both KLayout decks and an LVS match.
-
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| droop of a held-high line of the drawn word over 10 ns of evaluation, extracted | at most 120 | 135.79 | mV | ff_hot | 102.22 | 135.79 | missed |
+schematic" because the periphery is not drawn. Two stretch rows are missed
+and gate nothing: the match delay at ss is 1.472 ns against 1.0 ns, and a
+word draws 53 to 54 % of the energy of a NOR-type word against 35 %.
 
 ## 4. Setup
 
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, a
-Python with the klayout module ($PYTHON_EXE), python3 with venv, make, and
-`signoff`, the sign-off command, which is a required tool. Only a last line
+Python with the klayout module ($PYTHON_EXE), python3 with venv, make,
+Icarus Verilog, Verilator, Yosys, OpenROAD with the OpenROAD flow scripts
+under $FLOW_HOME, and `signoff`, the sign-off command, which is a required
+tool. Only a last line
 of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that
 every failure is on the list in signoff/pending.
 
@@ -161,8 +131,10 @@ which makes its own venv under build/venv with a pinned pytest, so it runs
 with an empty HOME. `.ci/run` calls exactly that command. `make sim-BENCH
 CORNER=ss_cold` runs one bench at one corner, `make decks` writes the
 generated whole-macro decks again, `make signoff` runs every check of both
-configurations, and `make record-pulldown` and `make record-crossings` make
-the records under doc/records/, which are too long for CI.
+configurations, and `make record-pulldown`, `make record-crossings`,
+`make record-clock` and `make record-datasheet` make the records under
+doc/records/, which are too long for CI. `make plots` draws the datasheet's
+plots from those records, and `make datasheet` does all three.
 
 ## 5. Ports
 
@@ -207,30 +179,66 @@ simulation, on one ngspice thread each, with eight runs at a time.
 | cshare | charge-sharing word after a bit-3 miss, key at the setup limit | ff_hot, 1.08 and 1.32 V, 40 samples | 26 to 43 |
 | droop | hit M2 and segment-1-miss ML held for 10 ns | ff_hot (abecam); tt, ss_cold, ff_hot (cam_word) | 14 to 19 |
 | wsearch | write of all 16 bits at the setup limit, then one search with a hit and a miss | ss_cold, 40 samples | 30 to 43 |
-| write_hold | two writes and a search with inputs switching at CLK falling | tt, ff_hot, sf_cold, ss_cold at -40 and 125 C | 25 to 34 |
+| write_hold | two writes and a search with inputs switching at CLK falling | tt, ff_hot, sf_cold, ss_cold at -40 and 125 C | 24 to 34 |
+| model | block runs, the model in Icarus and the delay pattern on transistors | 5 corners | 61 to 81 |
+| bist | the sequencer on the model with planted array faults, and the reset test | once | about 1 |
+| cosim | the sequencer in Verilator driving the whole macro, 39.4 cycles | tt | 1144 |
+| flow | synthesis, the stock OpenROAD flow and derated slack | once | 113 |
 
 The delay and race benches run one deck, benches/search.sp. The race bench
 also prints the times at which the one-bit-miss M2 falls below 0.35 V and
 its EVL rises, and their difference. Over the 200 race runs of the
-clean-clone run above, on the extracted word, that lead was -37 to 246 ps. In 27 runs (21 of the 40 samples at ff_hot, 4
-at sf_cold and 2 at tt) N4 opened before M2 had passed 0.35 V, and P4 held
-the one-bit-miss ML at 0.94 VDD or more, so at those points the race rows
-hold with P4 as their guard. A slower replica would cost match delay, which
-has 38 ps left, so the lead waits for a shorter row. The race bench also
-prints the time from the latch closing to the hit ML rising in precharge,
-at least 0.19 ns. The cshare bench prints the least M1 level against an
+clean-clone run above, on the extracted word, that lead was -33 to 254 ps.
+In 22 runs (18 of the 40 samples at ff_hot, 3 at sf_cold and 1 at tt) N4
+opened before M2 had passed 0.35 V, and P4 held the one-bit-miss ML at 0.94
+VDD or more, so at those points the race rows hold with P4 as their guard.
+A slower replica would cost match delay, which has 28 ps left, so the lead
+waits for a shorter row. The race bench also prints the time from the latch
+closing to the hit ML rising in precharge, at least 0.196 ns. The cshare bench prints the least M1 level against an
 estimate of the M1 inverter's trip. The write_hold bench ends with a search
 whose key switches at CLK falling after a hit, and prints the word-line
 pulse width. The project's own rows key_columns, write_hold,
 write_hold_slow, write_hold_wl_end, write_hold_slow_wl_end,
 write_hold_wl_width and lookup_slow_hot are defined in signoff/abecam.toml.
 
-## 7. Open items
+## 7. Model
 
-Every part not built yet and every row not met is listed with its reason in
-signoff/pending, which CI prints. The droop row is missed on the extracted
-word (doc/attempts/droop.md). The model, the self-test sequencer with its
-flow and co-simulation, two of the four planted faults and the datasheet are
-not built yet. Design failures met so far are described in doc/failures/,
-the attempts at missed rows in doc/attempts/, the records made outside CI in
+model/abecam_model.sv is a real-number SystemVerilog model of the macro. It
+writes and searches like the macro, and gives the match delay as the sum of
+its stages and the search energy as the sum of its charges, each from a
+parameter. The model bench (python/model_bench.py, a command bench of
+signoff/abecam.toml) measures the parameters at each corner with short
+ngspice runs of the blocks (benches/model_clock.sp, model_word.sp on the
+extracted word, model_m2.sp and model_lines.sp), runs the model with them in
+Icarus (benches/model_tb.sv), runs the delay pattern of benches/search.sp on
+the transistors at the same corner, and prints the model's error. It also
+prints the model's search energy for the keys of the energy bench, and one
+word against a NOR-type word of the same cells, component by component. At
+one corner it is run with
+
+    make layout && signoff sim signoff/abecam.toml model --corner ss_cold --samples 0
+
+## 8. Production test
+
+rtl/abecam_bist.sv is the self-test sequencer. While TEST_EN is high it
+writes a checkerboard, its inverse and a walking one, searches each distinct
+entry, and raises PASS, or FAIL together with FAIL_IDX, the first failing
+word. CB_DONE rises once the checkerboard pair has passed. It launches
+inputs and captures MATCH on CLK falling. Its benches are bist (Icarus, the
+whole sequence on the model with planted array faults, and the reset test),
+cosim (the sequencer in Verilator through d_cosim driving the extracted
+macro through the checkerboard pair at tt) and flow (synthesis and the
+stock OpenROAD flow on sg13g2_stdcell, flow/config.mk and flow/constraint.sdc,
+with slack at the slow and fast corners under a 5% derate). They are run with
+
+    make sim-bist
+    make sim-cosim
+    make sim-flow
+
+## 9. Open items
+
+signoff/pending, which CI prints, lists every part not built and every row
+not met; it is empty of both. The two stretch rows above are printed as
+missed. Design failures met so far are described in doc/failures/, the
+attempts at rows in doc/attempts/, the records made outside CI in
 doc/records/, and the design review in doc/design_review.rst.

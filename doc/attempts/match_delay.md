@@ -36,12 +36,15 @@ promised, and each attempt below was run the same way on the extraction.
 | 6 | M2 and RM on Metal4 with a shield, short M2 risers, PRE inverter 18 um for the extracted PRE load | 1.444 | 1.462 | 0.003 | met |
 | 7 | attempt 6 with 3.69 um bit cells, row 76 um | 1.358 | 1.380 | -0.020 | met, not taken |
 | 8 | attempt 7 with XRC 2.25 um wide | 1.512 | 1.538 | 0.062 | missed |
+| 9 | attempt 6 with the PRE column of ml_ctrl moved away from ML (droop attempt 5) | 1.455 | 1.472 | 0.007 | met |
 
 The drawn row is about twice as long as the first estimate, so M2 carries
 about 18 fF and TAIL 25 fF against 8 and 7 fF, and the replica carries the
 same wire. The lead of EVL over the one-bit-miss M2 costs match delay one
-for one, so attempt 6 leaves 38 ps of match delay and a lead that mismatch
-takes below zero in 27 of the 200 race runs, where P4 holds the line.
+for one, so attempt 6 left 38 ps of match delay, and attempt 9, which
+carries about 1 fF more PRE wire a word, leaves 28 ps. Mismatch takes the
+lead below zero in 22 of the 200 race runs of attempt 9, where P4 holds the
+line.
 Attempts 7 and 8 show that a shorter row buys about 80 ps, which a replica
 load between the two would turn into lead. They were run outside the
 design tree and are not taken yet.

@@ -1,0 +1,307 @@
+# abecam datasheet
+
+abecam is a 16-word by 16-bit binary content-addressable memory macro for the
+fully associative TLB of an application processor, on IHP SG13G2 with sg13_lv
+devices. It works from 1.08 to 1.32 V and from -40 to 125 C and is searched
+at 200 MHz. A search compares KEY with every stored word in one clock cycle
+and returns one MATCH bit a word. A write stores DIN into the word addressed
+by A3 to A0.
+
+Each word follows the decoupled match-line scheme of "Improve CAM Power
+Efficiency Using Decoupled Match Line Scheme" (Chang, Liao, Ruan), section 3.
+Bits 3:0 form a NAND chain of XNOR cells ending in node M1, and bits 15:4 a
+NOR block of XOR cells on node M2. No cell touches the match line ML. M2 is
+evaluated only when segment 1 matches, so most words spend no charge on their
+match lines in a search. ML falls only when M1 has fallen and M2 is still
+high when the late-evaluate signal EVL, timed by a replica of the M2
+discharge, opens the discharge stack. A skewed inverter and a static latch
+turn ML into MATCH.
+
+Figures in this datasheet name the run that made them and say whether they
+come from the extracted layout of the word, the schematic or the model. The
+word row is drawn, DRC and LVS clean, and every transistor figure simulates
+its extraction; the periphery (clock buffer, search-line drivers, row
+decoder, write drivers) is simulated as schematics with junction areas.
+
+## 1. Block diagram
+
+The macro contains the blocks below.
+
+```
+ KEY[15:0] ---->[sl_driver x16]----> SL/SLB ----------------+
+ DIN[15:0], WE ->[write_driver x16]-> BL/BLB -------------+  |
+ A[3:0], WE --->[row_decoder]------> WL[15:0] -------+    |  |
+ CLK ---------->[pre_driver]-------> PRE, LCK, WLP --+    |  |
+                                                      v    v  v
+   cam_word x16:  [4 x cam_xnor, chain to M1]--+
+                                               +-[ml_ctrl: precharge, EVL
+                  [12 x cam_xor, NOR on M2]----+  replica, ML discharge]
+                                                        |
+                                                    [ml_sense]--> MATCH[w]
+```
+
+## 2. Pins
+
+The macro has the pins below. Buses are written bit by bit in SPICE (KEY0
+to KEY15).
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| CLK | input | low for precharge, high for evaluation |
+| KEY[15:0] | input | search key |
+| WE | input | high for a write cycle |
+| A[3:0] | input | word to write |
+| DIN[15:0] | input | data to write |
+| MATCH[15:0] | output | one bit a word, high when the word equals KEY |
+
+## 3. Operation
+
+Inputs are applied while CLK is low. When CLK rises, a search cycle (WE low)
+compares KEY with all 16 words, and MATCH is valid 2.2 ns after the rising
+edge until the next rising edge. A write cycle (WE high) writes DIN into the
+addressed word during a self-timed word-line pulse that ends before CLK
+falls; MATCH is not defined after a write cycle. The macro samples nothing on
+CLK falling, so inputs may change at the falling edge. The match latch powers
+up in either state and MATCH is defined from the first search.
+
+## 4. Timing
+
+The timing parameters are listed below for the whole supply and temperature
+range. Each comes from the run named beside it, on the extracted word.
+
+| Parameter | Min | Max | Unit | Run |
+|---|---|---|---|---|
+| KEY, WE, A, DIN setup to CLK rising | 1.0 | | ns | wsearch and cshare benches, inputs at the limit |
+| KEY, WE, A, DIN hold after CLK falling | 0 | | ns | write_hold bench, inputs switching at CLK falling |
+| CLK rising to MATCH valid | | 2.2 | ns | race, write_hold and wsearch benches read MATCH 2.2 ns after CLK rises, 0 errors |
+| Match delay, CLK rising to the hit ML at VDD/2 | | 1.5 | ns | match_delay row, 1.472 ns at ss, 1.08 V, 125 C |
+| CLK high time | 2.375 | 14 | ns | doc/records/clock.md |
+| CLK low time | 1.0 | none found | ns | doc/records/clock.md, 20 ns tried |
+
+Every bench runs CLK at 5.0 ns (200 MHz) with 50 ps edges through 50 ohm,
+and shorter periods are not characterised. MATCH valid was measured as the
+hit word's MATCH crossing VDD/2, 1.983 ns after CLK rose at 125 C and
+1.981 ns at -40 C, by a measure added to the delay bench's deck in a run at
+commit a181fa5, before the PRE column of ml_ctrl was moved; it is not a
+figure of a committed bench. The sequencer's SDC budgets the 2.2 ns bound.
+
+The least CLK high time is set by the word-line pulse, which must end 0.3 ns
+before CLK falls at ss, 1.08 V, 125 C. The greatest is set by the droop of a
+held M2 at ff, 1.32 V, 125 C, which reaches the 120 mV limit between 14 and
+16 ns of evaluation (106.5 mV at 10 ns). The least low time is the 1.0 ns
+setup of the inputs, because the precharge completes within it at every
+tested corner. No upper
+bound on the low time was found: a 20 ns precharge at ff, 1.32 V, 125 C
+keeps every line and MATCH. A search alone passes with 1.5 ns of CLK high.
+
+## 5. Characteristics
+
+The tables below are signoff's spec/table.md from `signoff run
+signoff/abecam.toml` and `signoff run signoff/cam_word.toml` in .ci/run on a
+clean clone of commit COMMIT, which gave SIGNOFF PASS on both. Each row
+gives the worst value over its corners and samples and where it was found.
+Every transistor row simulates the extracted word with the periphery as
+schematics; signoff words such a row "on the schematic" because the
+periphery is not drawn. Rows without that wording come from the model, the
+logic or the flow. Mismatch is simulated with 40 fixed-seed samples where a
+row asks for it (charge_sharing, race_hold, race_fall, write_search).
+
+The macro configuration gave the rows below.
+
+ABECAM_TABLE
+
+The drawn word alone gave the row below, after zero DRC errors in both
+KLayout decks and an LVS match.
+
+WORD_TABLE
+
+Two stretch rows are missed and gate nothing. The match delay at ss is
+1.472 ns against the 1.0 ns stretch, and a decoupled word draws 53 to 54 %
+of the energy of a NOR-type word of the same cells against 35 % (section 8).
+The energy per search at tt is 1.12, 1.39 and 1.69 pJ at 1.08, 1.2 and
+1.32 V (doc/records/datasheet.md).
+
+Over the 200 race runs the late-evaluate signal EVL rose 33 ps before to
+254 ps after the one-bit-miss M2 passed 0.35 V. In 22 runs (18 at ff_hot, 3
+at sf_cold, 1 at tt) it rose first, and P4 held the one-bit-miss ML at
+0.94 VDD or more, so at those points the race rows hold with P4 as their
+guard. The latch closes at least 0.196 ns before a hit ML starts to rise in
+precharge.
+
+## 6. Area
+
+The word row is 102.7 um by 6.0 um, 680 um2 by signoff's cam_word.area_um2,
+so the array of 16 rows takes about 10,900 um2 before the periphery, which is
+not drawn. The picture below shows the row as drawn by layout/cam_word.py.
+
+![cam_word](cam_word.png)
+
+## 7. Plots
+
+The plots below are made by `make plots` (python/plots.py) from
+doc/records/datasheet.md, which `make record-datasheet` writes.
+
+![match delay](plots/match_delay.png)
+
+![search energy](plots/search_energy.png)
+
+![race levels](plots/race_margin.png)
+
+## 8. Model
+
+model/abecam_model.sv is a real-number SystemVerilog model of the macro.
+It writes and searches as the macro does, with the 1.0 ns input setup, and
+gives MATCH after the modelled delay. The match delay is the sum of its
+stages, from CLK rising at the pin to the later of the hit ML and the
+one-bit-miss M2 crossing VDD/2:
+
+    t_match = T_CLK + T_CHAIN + T_M1 + max(T_RM + T_EVL + T_ML, T_M2)
+
+The search energy is the sum of the charges drawn from VDD:
+
+    E = VDD (Q_SL n_toggle + Q_CLK + 16 Q_WORD + Q_CHAIN n_seg1
+             + C_M2 VDD n_seg2_miss + Q_ML n_hit + Q_LATCH n_held)
+
+where n_toggle counts the key bits that change, n_seg1 the words whose
+segment 1 matches, n_seg2_miss those of them whose segment 2 misses, n_hit
+the words that match whole, and n_held the words whose MATCH was high from
+the search before. The model bench (python/model_bench.py) measures each
+parameter at each corner from short ngspice runs of the blocks, listed
+below, runs the model with them in Icarus, and runs the delay pattern of the
+delay bench on the transistors at the same corner.
+
+| Parameter | Meaning | Block run |
+|---|---|---|
+| T_CLK | CLK pin to PRE at VDD/2 | pre_driver with the PRE and LCK load of 16 words (benches/model_clock.sp) |
+| T_CHAIN, T_M1 | PRE to M1, M1 to M1B | one extracted word, PRE and LCK with the clock buffer's edges (benches/model_word.sp), hit after a miss |
+| T_RM, T_EVL, T_ML | M1B to RM, RM to EVL, EVL to ML | the same run |
+| T_M2 | M1B to the far-end one-bit-miss M2 | the same run, far-end bit missing |
+| T_SENSE | ML to MATCH | the same run |
+| Q_SL | charge of one search-line toggle | sl_driver with the SL and SLB load of 16 words (benches/model_lines.sp) |
+| Q_CLK | clock buffer, PRE and LCK, each cycle | the pre_driver run |
+| Q_WORD, Q_CHAIN, Q_ML, Q_LATCH | word per cycle, segment-1 match, hit, held MATCH | the word run, one cycle of each case |
+| C_M2 | capacitance of M2 | one extracted word, a known charge drawn from the floating M2 (benches/model_m2.sp) |
+
+The clean-clone run of commit COMMIT gave the agreement below. The error
+is the model's match delay against the transistors' delay pattern at the
+same corner, and its limit is 15 %.
+
+| Corner | Model (ns) | Transistors (ns) | Error (%) | Model search energy (pJ) |
+|---|---|---|---|---|
+| tt | 0.889 | 0.884 | 0.54 | 1.280 |
+| ss_cold | 1.462 | 1.455 | 0.51 | 1.028 |
+| ff_hot | 0.696 | 0.691 | 0.63 | 1.613 |
+| sf_cold | 1.167 | 1.162 | 0.41 | 1.034 |
+| fs_hot | 1.132 | 1.121 | 0.97 | 1.043 |
+
+At tt the model gives 1.280 pJ a search for the entries and keys of the
+energy bench, against 1.390 pJ from the transistors in the energy bench of
+the same run, 7.9 % low. No row holds the model's energy to a limit. The
+parameters measured in that run are listed below (delays in ns, charges in
+fC, C_M2 in fF).
+
+| Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| VDD (V) | 1.2 | 1.08 | 1.32 | 1.08 | 1.08 |
+| T_CLK | 0.078 | 0.114 | 0.060 | 0.093 | 0.098 |
+| T_CHAIN | 0.138 | 0.212 | 0.112 | 0.184 | 0.175 |
+| T_M1 | 0.075 | 0.130 | 0.053 | 0.091 | 0.106 |
+| T_M2 | 0.310 | 0.486 | 0.259 | 0.409 | 0.372 |
+| T_RM | 0.362 | 0.569 | 0.298 | 0.488 | 0.432 |
+| T_EVL | 0.173 | 0.330 | 0.134 | 0.215 | 0.249 |
+| T_ML | 0.064 | 0.108 | 0.038 | 0.095 | 0.072 |
+| T_SENSE | 0.304 | 0.535 | 0.204 | 0.376 | 0.394 |
+| Q_SL | 69.6 | 62.2 | 78.3 | 62.7 | 62.6 |
+| Q_CLK | 380 | 338 | 432 | 342 | 343 |
+| Q_WORD | 4.88 | 4.55 | 6.27 | 4.48 | 4.59 |
+| Q_CHAIN | 85.8 | 70.4 | 104.6 | 70.1 | 79.2 |
+| Q_ML | 22.4 | 25.1 | 19.5 | 24.4 | 18.8 |
+| Q_LATCH | 6.98 | 6.92 | 7.40 | 6.60 | 6.38 |
+| C_M2 | 21.3 | 21.4 | 21.3 | 21.4 | 21.4 |
+
+The model also compares one word for random keys with a NOR-type word of
+the same 16 cells on one match line. The NOR-type word's search lines are
+reset in every precharge, as in section 3.1 of the source paper, so every
+column charges one line in every search, and its match line (16/12 of M2)
+falls in every missing search. The table below gives both words at tt, in
+fJ a search. The decoupled word draws 53.2 % of the NOR-type word, against
+the 35 % of the stretch row (52.8 to 54.1 % over the corners).
+
+| Component | Decoupled word | NOR-type word |
+|---|---|---|
+| search lines | 41.7 | 83.5 |
+| clock and precharge | 28.5 | 28.5 |
+| match lines and word | 14.2 | 46.8 |
+| total | 84.4 | 158.8 |
+
+The search lines set the ratio. A decoupled word toggles half its columns in
+a random search, and the NOR-type word charges all of them, so the two words
+differ by a factor of two there, and the clock share is the same in both.
+
+## 9. Production test
+
+rtl/abecam_bist.sv is the self-test sequencer, synthesisable
+SystemVerilog for sg13g2_stdcell. Its ports are listed below.
+
+| Port | Direction | Function |
+|---|---|---|
+| clk | input | the macro's CLK; every register works on the falling edge |
+| rst_n | input | asynchronous reset, active low |
+| test_en | input | runs the sequence while high; low returns to idle and clears the flags |
+| match[15:0] | input | MATCH of the macro |
+| key[15:0], din[15:0], we, addr[3:0] | output | macro inputs, launched on CLK falling |
+| pass | output | the whole sequence passed |
+| fail | output | a search gave a wrong MATCH vector; set together with fail_idx |
+| fail_idx[3:0] | output | lowest word of the first wrong MATCH vector |
+| cb_done | output | the checkerboard and inverse checkerboard have passed |
+
+On each CLK falling edge the sequencer registers MATCH from the search that
+has just ended, compares the MATCH registered at the edge before with its
+expected vector, and launches the next step. A failure stops the sequence
+one step after the failing search. The steps are listed below, one a cycle.
+
+| Steps | Operation | Entries or keys |
+|---|---|---|
+| 0 to 15 | write | word w: 0xAAAA if w is even, 0x5555 if odd |
+| 16, 17 | search | 0xAAAA, 0x5555 |
+| 18 to 33 | write | inverse: word w: 0x5555 if even, 0xAAAA if odd |
+| 34, 35 | search | 0x5555, 0xAAAA |
+| 36 to 51 | write | walking one: word w holds 1 << w |
+| 52 to 67 | search | 1 << s for s = 0 to 15 |
+
+The bist bench (python/bist_bench.py, benches/bist_tb.sv) runs the whole
+sequence on the model in Icarus and checks every step, every MATCH vector
+and the flags. The sequence takes 69 cycles from the first launch to PASS,
+and CB_DONE rises in cycle 37. In its own copy of the model the bench
+plants a MATCH bit stuck at 0 in word 5, then in word 12, and a dead array;
+each must raise FAIL with FAIL_IDX 5, 12 and 0, and never PASS or CB_DONE.
+The reset test (benches/bist_reset_tb.sv) counts the output bits that are
+unknown after reset. The results of the clean-clone run of commit COMMIT
+are listed below.
+
+| Check | Run | Result |
+|---|---|---|
+| whole sequence on the model | bist bench | 0 failures, PASS in cycle 69, CB_DONE in cycle 37 |
+| stuck MATCH in words 5 and 12, dead array | bist bench | each caught |
+| unknown outputs after reset | bist bench, Icarus | 0 |
+| checkerboard pair on the extracted macro at tt | cosim bench, Verilator through d_cosim | 0 wrong MATCH bits in 4 searches, CB_DONE at 195.06 ns, FAIL low |
+| routed block, sg13g2_stdcell | flow bench, stock OpenROAD flow | 0 route violations |
+| worst setup slack, slow and fast corners, 5 % derate | flow bench | 0.248 ns |
+| worst hold slack, slow and fast corners, 5 % derate | flow bench | 0.153 ns |
+
+The co-simulation runs 197 ns (39.4 cycles) of the whole macro and took
+1144 s on one thread. At the four captures every MATCH bit stood at least
+0.50 VDD from the VDD/2 threshold. The routed block holds 656 cells with 91
+flip-flops in a core of 16,166 um2. Its SDC (flow/constraint.sdc) budgets
+MATCH at 2.2 ns after CLK rises, the datasheet's bound, against 1.98 ns
+measured on the extracted word at ss, 1.08 V, -40 and 125 C, and times the
+macro inputs for 1.0 ns of setup before CLK rises and no hold after CLK
+falls.
+
+## 10. Checks that do not apply
+
+No block of the macro is a feedback amplifier or a self-biased circuit, so
+no stability or start-up figure applies. The macro has no analog output
+whose noise would be a figure, so no noise estimate is given. The macro has
+no trim, and every margin is reported untrimmed.
