@@ -106,6 +106,10 @@ CMM MATCH_MISS VSS 5f
 .meas tran ml_delay_ns    param='(t_ml - t_clk)*1e9'
 .meas tran m2_delay_ns    param='(t_m2 - t_clk)*1e9'
 
+* MATCH valid, CLK rising at the pin to the hit word's MATCH at VDD/2
+.meas tran t_match        when v(match_hit)='0.5*vdd' rise=1 from=2.5n to=5n
+.meas tran match_valid_ns param='(t_match - t_clk)*1e9'
+
 * held lines, from CLK rising until the latch closes
 * The window runs past the close and each line is lifted by VDD once LCK has
 * fallen, so the minimum ends at the close at every corner.

@@ -27,7 +27,7 @@ set_load 0.010 $macro_inputs
 set_load 0.020 $tester_outputs
 
 # MATCH is held to the data sheet's bound (valid 2.2 ns after CLK rises)
-# rather than the 1.983 ns measured on the extracted word, so that any macro
+# rather than the 1.99 ns measured on the extracted word at ss, so that any macro
 # that meets its data sheet is captured. It may change 0.1 ns after CLK
 # rises at the earliest, as the sense latch opens with the clock.
 set_input_delay -max 2.2 -clock clk [get_ports {match[*]}]

@@ -74,17 +74,15 @@ range. Each comes from the run named beside it, on the extracted word.
 |---|---|---|---|---|
 | KEY, WE, A, DIN setup to CLK rising | 1.0 | | ns | wsearch and cshare benches, inputs at the limit |
 | KEY, WE, A, DIN hold after CLK falling | 0 | | ns | write_hold bench, inputs switching at CLK falling |
-| CLK rising to MATCH valid | | 2.2 | ns | race, write_hold and wsearch benches read MATCH 2.2 ns after CLK rises, 0 errors |
+| CLK rising to MATCH valid | | 2.2 | ns | delay bench (match_valid_ns), MVALID ns worst; race, write_hold and wsearch read MATCH at 2.2 ns with 0 errors |
 | Match delay, CLK rising to the hit ML at VDD/2 | | 1.5 | ns | match_delay row, 1.472 ns at ss, 1.08 V, 125 C |
 | CLK high time | 2.375 | 14 | ns | doc/records/clock.md |
 | CLK low time | 1.0 | none found | ns | doc/records/clock.md, 20 ns tried |
 
 Every bench runs CLK at 5.0 ns (200 MHz) with 50 ps edges through 50 ohm,
-and shorter periods are not characterised. MATCH valid was measured as the
-hit word's MATCH crossing VDD/2, 1.983 ns after CLK rose at 125 C and
-1.981 ns at -40 C, by a measure added to the delay bench's deck in a run at
-commit a181fa5, before the PRE column of ml_ctrl was moved; it is not a
-figure of a committed bench. The sequencer's SDC budgets the 2.2 ns bound.
+and shorter periods are not characterised. MATCH valid is measured on the hit word of the delay bench as its MATCH
+crossing VDD/2, and the 2.2 ns bound leaves MVMARGIN ns over the worst run.
+The sequencer's SDC budgets the 2.2 ns bound.
 
 The least CLK high time is set by the word-line pulse, which must end 0.3 ns
 before CLK falls at ss, 1.08 V, 125 C. The greatest is set by the droop of a
@@ -294,8 +292,8 @@ The co-simulation runs 197 ns (39.4 cycles) of the whole macro and took
 1144 s on one thread. At the four captures every MATCH bit stood at least
 0.50 VDD from the VDD/2 threshold. The routed block holds 656 cells with 91
 flip-flops in a core of 16,166 um2. Its SDC (flow/constraint.sdc) budgets
-MATCH at 2.2 ns after CLK rises, the datasheet's bound, against 1.98 ns
-measured on the extracted word at ss, 1.08 V, -40 and 125 C, and times the
+MATCH at 2.2 ns after CLK rises, the datasheet's bound, against MVALID ns
+measured on the extracted word by the delay bench, and times the
 macro inputs for 1.0 ns of setup before CLK rises and no hold after CLK
 falls.
 
