@@ -74,14 +74,14 @@ range. Each comes from the run named beside it, on the extracted word.
 |---|---|---|---|---|
 | KEY, WE, A, DIN setup to CLK rising | 1.0 | | ns | wsearch and cshare benches, inputs at the limit |
 | KEY, WE, A, DIN hold after CLK falling | 0 | | ns | write_hold bench, inputs switching at CLK falling |
-| CLK rising to MATCH valid | | 2.2 | ns | delay bench (match_valid_ns), MVALID ns worst; race, write_hold and wsearch read MATCH at 2.2 ns with 0 errors |
+| CLK rising to MATCH valid | | 2.2 | ns | delay bench (match_valid_ns), 1.991 ns worst; race, write_hold and wsearch read MATCH at 2.2 ns with 0 errors |
 | Match delay, CLK rising to the hit ML at VDD/2 | | 1.5 | ns | match_delay row, 1.472 ns at ss, 1.08 V, 125 C |
 | CLK high time | 2.375 | 14 | ns | doc/records/clock.md |
 | CLK low time | 1.0 | none found | ns | doc/records/clock.md, 20 ns tried |
 
 Every bench runs CLK at 5.0 ns (200 MHz) with 50 ps edges through 50 ohm,
 and shorter periods are not characterised. MATCH valid is measured on the hit word of the delay bench as its MATCH
-crossing VDD/2, and the 2.2 ns bound leaves MVMARGIN ns over the worst run.
+crossing VDD/2, and the 2.2 ns bound leaves 0.209 ns over the worst run.
 The sequencer's SDC budgets the 2.2 ns bound.
 
 The least CLK high time is set by the word-line pulse, which must end 0.3 ns
@@ -97,22 +97,53 @@ keeps every line and MATCH. A search alone passes with 1.5 ns of CLK high.
 
 The tables below are signoff's spec/table.md from `signoff run
 signoff/abecam.toml` and `signoff run signoff/cam_word.toml` in .ci/run on a
-clean clone of commit COMMIT, which gave SIGNOFF PASS on both. Each row
+clean clone of commit 31d0a59, which gave SIGNOFF PASS on both. Each row
 gives the worst value over its corners and samples and where it was found.
 Every transistor row simulates the extracted word with the periphery as
 schematics; signoff words such a row "on the schematic" because the
-periphery is not drawn. Rows without that wording come from the model, the
-logic or the flow. Mismatch is simulated with 40 fixed-seed samples where a
+periphery is not drawn. The model's two rows (model match delay and the
+NOR-type comparison) carry the same wording because the model bench runs
+the blocks on transistors, but their figures are the model's. The rows
+that say only "met" come from the logic or the flow. Mismatch is simulated with 40 fixed-seed samples where a
 row asks for it (charge_sharing, race_hold, race_fall, write_search).
 
 The macro configuration gave the rows below.
 
-ABECAM_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| whole macro writes a pattern and searches it; wrong match bits, typical corner alone | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| whole macro writes a pattern and searches it; wrong match bits, every corner | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| words times segment cases (miss-miss, miss-match, match-miss, match-match) that the searches reach | at least 64 | 64 | word cases | tt | 64 | 64 | met on the schematic |
+| energy per search, random keys at 200 MHz, 1.2 V, 27 C, transistors | at most 2 | 1.3904 | pJ | tt | 1.3904 | 1.3904 | met on the schematic |
+| precharge release to the match line crossing VDD/2, slow corner at 1.08 V, both ends of temperature, extracted | at most 1.5 | 1.4722 | ns | ss_cold temp=125 | 1.4548 | 1.4722 | met on the schematic |
+| least match line level in the worst charge-sharing pattern, fast corner at 125 C, both supply ends, extracted | at least 0.75 | 0.95503 | VDD | ff_hot vdd=1.08 sample 33 | 0.95503 | 0.95855 | met on the schematic |
+| least level of a line that must hold high in the race pattern, until the latch samples | at least 0.75 | 0.93681 | VDD | ff_hot sample 16 | 0.93681 | 0.94454 | met on the schematic |
+| level of a line that must fall in the race pattern, when the latch samples | at most 0.25 | 0.040919 | VDD | ff_hot sample 10 | 0.0049997 | 0.040919 | met on the schematic |
+| droop of a held-high line over 10 ns of evaluation, fast corner, 1.32 V, 125 C, extracted | at most 120 | 106.52 | mV | ff_hot | 106.52 | 106.52 | met on the schematic |
+| write then search of the critical word, slow corner, 1.08 V, -40 C, transistors | at most 0 | 0 | errors | ss_cold sample 1 | 0 | 0 | met on the schematic |
+| model match delay against transistors at the same corner, parameters from that corner's block runs | at most 15 | 0.972 | % | fs_hot | 0.411 | 0.972 | met on the schematic |
+| full checkerboard and walking-one sequence on the model, self-checking bench | at most 0 | 0 | failures | tt | 0 | 0 | met |
+| outputs unknown after reset, Icarus | at most 0 | 0 | outputs | tt | 0 | 0 | met |
+| one checkerboard and inverse pass, sequencer in Verilator through d_cosim, transistor array, typical | at most 0 | 0 | failures | tt | 0 | 0 | met on the schematic |
+| routed sequencer, sg13g2_stdcell, stock flow | at most 0 | 0 | violations | tt | 0 | 0 | met |
+| worst setup slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.248 | ns | tt | 0.248 | 0.248 | met |
+| worst hold slack of the routed sequencer, slow and fast corners, 5% derate | at least 0 | 0.153 | ns | tt | 0.153 | 0.153 | met |
+| match delay, slow corner, extracted | at most 1 | 1.4722 | ns | ss_cold temp=125 | 1.4548 | 1.4722 | missed on the schematic (stretch) |
+| model search energy of a word against a NOR-type word of the same cells | at most 35 | 54.15 | % | ff_hot | 52.76 | 54.15 | missed on the schematic (stretch) |
+| one search per key column that the lookup never changes, each hitting only the word that holds that one-bit change | at most 0 | 0 | bits | tt | 0 | 0 | met on the schematic |
+| back-to-back writes and a search with inputs switching at CLK falling; wrong stored bits and MATCH readings | at most 0 | 0 | errors | tt | 0 | 0 | met on the schematic |
+| back-to-back writes and a search with inputs switching at CLK falling, slow corner at both ends of temperature | at most 0 | 0 | errors | ss_cold temp=-40 | 0 | 0 | met on the schematic |
+| word-line pulse end at VDD/2 to CLK falling at the pin, both writes | at least 0.3 | 1.0939 | ns | sf_cold | 1.0939 | 1.4163 | met on the schematic |
+| word-line pulse end at VDD/2 to CLK falling at the pin, both writes, slow corner at both ends of temperature | at least 0.3 | 0.46718 | ns | ss_cold temp=125 | 0.46718 | 0.75821 | met on the schematic |
+| word-line pulse width at VDD/2, both writes, fast corner | at least 0.5 | 0.65094 | ns | ff_hot | 0.65094 | 0.65094 | met on the schematic |
+| whole macro writes a pattern and searches it; wrong match bits, slow corner at 125 C | at most 0 | 0 | bits | ss_cold temp=125 | 0 | 0 | met on the schematic |
 
 The drawn word alone gave the row below, after zero DRC errors in both
 KLayout decks and an LVS match.
 
-WORD_TABLE
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| droop of a held-high line of the drawn word over 10 ns of evaluation, extracted | at most 120 | 106.52 | mV | ff_hot | 66.204 | 106.52 | met |
 
 Two stretch rows are missed and gate nothing. The match delay at ss is
 1.472 ns against the 1.0 ns stretch, and a decoupled word draws 53 to 54 %
@@ -181,7 +212,7 @@ delay bench on the transistors at the same corner.
 | Q_WORD, Q_CHAIN, Q_ML, Q_LATCH | word per cycle, segment-1 match, hit, held MATCH | the word run, one cycle of each case |
 | C_M2 | capacitance of M2 | one extracted word, a known charge drawn from the floating M2 (benches/model_m2.sp) |
 
-The clean-clone run of commit COMMIT gave the agreement below. The error
+The clean-clone run of commit 31d0a59 gave the agreement below. The error
 is the model's match delay against the transistors' delay pattern at the
 same corner, and its limit is 15 %.
 
@@ -224,7 +255,7 @@ reset in every precharge, as in section 3.1 of the source paper, so every
 column charges one line in every search, and its match line (16/12 of M2)
 falls in every missing search. The table below gives both words at tt, in
 fJ a search. The decoupled word draws 53.2 % of the NOR-type word, against
-the 35 % of the stretch row (52.8 to 54.1 % over the corners).
+the 35 % of the stretch row (52.8 to 54.2 % over the corners).
 
 | Component | Decoupled word | NOR-type word |
 |---|---|---|
@@ -275,7 +306,7 @@ and CB_DONE rises in cycle 37. In its own copy of the model the bench
 plants a MATCH bit stuck at 0 in word 5, then in word 12, and a dead array;
 each must raise FAIL with FAIL_IDX 5, 12 and 0, and never PASS or CB_DONE.
 The reset test (benches/bist_reset_tb.sv) counts the output bits that are
-unknown after reset. The results of the clean-clone run of commit COMMIT
+unknown after reset. The results of the clean-clone run of commit 31d0a59
 are listed below.
 
 | Check | Run | Result |
@@ -289,10 +320,10 @@ are listed below.
 | worst hold slack, slow and fast corners, 5 % derate | flow bench | 0.153 ns |
 
 The co-simulation runs 197 ns (39.4 cycles) of the whole macro and took
-1144 s on one thread. At the four captures every MATCH bit stood at least
+1064 s on one thread. At the four captures every MATCH bit stood at least
 0.50 VDD from the VDD/2 threshold. The routed block holds 656 cells with 91
 flip-flops in a core of 16,166 um2. Its SDC (flow/constraint.sdc) budgets
-MATCH at 2.2 ns after CLK rises, the datasheet's bound, against MVALID ns
+MATCH at 2.2 ns after CLK rises, the datasheet's bound, against 1.991 ns
 measured on the extracted word by the delay bench, and times the
 macro inputs for 1.0 ns of setup before CLK rises and no hold after CLK
 falls.

@@ -3,7 +3,7 @@
 The stretch row asks that a decoupled word draw at most 35 % of the search
 energy of a NOR-type word of the same cells, as the model bench computes it
 for random keys (model.nor_energy_ratio_pct). It gates nothing. The model
-bench in the clean-clone CI run gave 53.2 % at tt and 52.8 to 54.1 % over
+bench in the clean-clone CI run gave 53.2 % at tt and 52.8 to 54.2 % over
 the five corners (doc/datasheet.md section 8).
 
 The ratio is
