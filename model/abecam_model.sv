@@ -72,9 +72,7 @@ module abecam_model #(
 
   localparam real Q_M2 = C_M2 * VDD;
 
-  real energy_sl, energy_clk, energy_word, energy_chain, energy_m2, energy_ml, energy_latch;
   real energy_total;
-  int  searches;
 
   function automatic real search_energy(input int toggles, input int segment1_hits,
                                         input int hits, input int held);
@@ -130,15 +128,7 @@ module abecam_model #(
     MATCH        = 'x;
     key_last     = '0;
     input_change = 0;
-    energy_sl    = 0;
-    energy_clk   = 0;
-    energy_word  = 0;
-    energy_chain = 0;
-    energy_m2    = 0;
-    energy_ml    = 0;
-    energy_latch = 0;
     energy_total = 0;
-    searches     = 0;
     for (int w = 0; w < WORDS; w++)
       entry[w] = 'x;
   end
@@ -172,15 +162,7 @@ module abecam_model #(
       end
       held = $countones(MATCH);
 
-      energy_sl    += VDD * Q_SL * toggles;
-      energy_clk   += VDD * Q_CLK;
-      energy_word  += VDD * WORDS * Q_WORD;
-      energy_chain += VDD * Q_CHAIN * segment1_hits;
-      energy_m2    += VDD * Q_M2 * (segment1_hits - hits);
-      energy_ml    += VDD * Q_ML * hits;
-      energy_latch += VDD * Q_LATCH * held;
       energy_total += search_energy(toggles, segment1_hits, hits, held);
-      searches++;
       key_last = KEY;
     end
 

@@ -235,11 +235,12 @@ def main():
                       "Q_SL": lines["sl_fc"], "Q_CLK": clock["clk_fc"],
                       "C_M2": m2["m2_ff"], **charges}
         model = run_model(folder, parameters)
+        delay_error = error_pct(model["match_delay_ns"], transistor["match_delay_ns"])
     except (BenchError, OSError) as error:
         print(f"model_bench: {error}", file=sys.stderr)
         return 1
 
-    print(f"delay_error_pct = {error_pct(model['match_delay_ns'], transistor['match_delay_ns']):.3f}")
+    print(f"delay_error_pct = {delay_error:.3f}")
     print(f"model_delay_ns = {model['match_delay_ns']:.4f}")
     print(f"transistor_delay_ns = {transistor['match_delay_ns']:.4f}")
     print(f"search_energy_pj = {model['search_energy_pj']:.4f}")

@@ -5,10 +5,11 @@
 
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 import time
+
+from record import commit, copy_tree, table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/abecam.toml"
@@ -309,27 +310,6 @@ def first_failing(points):
 # Runs in a copy of the tree
 # ---------------------------------------------------------------------------
 
-def commit():
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
-                          capture_output=True, text=True, check=True).stdout.strip()
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           cwd=ROOT, capture_output=True, text=True, check=True).stdout
-    return head + (" with uncommitted changes" if dirty.strip() else "")
-
-
-def copy_tree():
-    tree = ROOT / "build" / "record" / "clock"
-    if tree.exists():
-        shutil.rmtree(tree)
-    files = subprocess.run(["git", "ls-files"], cwd=ROOT, capture_output=True,
-                           text=True, check=True).stdout.split()
-    for file in files:
-        target = tree / file
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copy2(ROOT / file, target)
-    return tree
-
-
 def tag(value):
     return f"{value:g}".replace(".", "p")
 
@@ -546,18 +526,11 @@ def record(tree):
     return sections, bounds, complete
 
 
-def table(header, rows):
-    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
-    for cells in rows:
-        lines.append("| " + " | ".join(cells) + " |")
-    return "\n".join(lines)
-
-
 def main():
     started = time.monotonic()
     made = commit()
     try:
-        tree = copy_tree()
+        tree = copy_tree("clock")
         subprocess.run(["make", "layout"], cwd=tree, check=True, capture_output=True)
         sections, bounds, complete = record(tree)
         body = "\n\n".join(f"## {title}\n\n{intro}\n\n{table(header, rows)}"
