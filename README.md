@@ -109,6 +109,37 @@ schematic" because the periphery is not drawn. Two stretch rows are missed
 and gate nothing: the match delay at ss is 1.472 ns against 1.0 ns, and a
 word draws 53 to 54 % of the energy of a NOR-type word against 35 %.
 
+The rows of that run are listed below, each with its worst value over the
+corners and samples. "Extracted" means the extracted word with the
+periphery as schematics.
+
+| Row | Worst | Limit | Where | Source |
+|---|---|---|---|---|
+| lookup_typical, lookup, lookup_slow_hot | 0 bits | at most 0 | every corner, ss at 125 C | extracted |
+| lookup_cases | 64 word cases | at least 64 | tt | extracted |
+| key_columns | 0 bits | at most 0 | tt | extracted |
+| search_energy | 1.390 pJ | at most 2 | tt | extracted |
+| match_delay | 1.472 ns | at most 1.5 | ss, 125 C | extracted |
+| charge_sharing | 0.955 VDD | at least 0.75 | ff_hot, 1.08 V, sample 33 | extracted, 40 samples |
+| race_hold | 0.937 VDD | at least 0.75 | ff_hot, sample 16 | extracted, 40 samples |
+| race_fall | 0.041 VDD | at most 0.25 | ff_hot, sample 10 | extracted, 40 samples |
+| droop | 106.5 mV | at most 120 | ff_hot | extracted |
+| write_search | 0 errors | at most 0 | ss_cold | extracted, 40 samples |
+| write_hold, write_hold_slow | 0 errors | at most 0 | every corner, ss at both ends | extracted |
+| write_hold_wl_end | 1.094 ns | at least 0.3 | sf_cold | extracted |
+| write_hold_slow_wl_end | 0.467 ns | at least 0.3 | ss, 125 C | extracted |
+| write_hold_wl_width | 0.651 ns | at least 0.5 | ff_hot | extracted |
+| model_delay | 0.97 % | at most 15 | fs_hot | model against extracted |
+| bist_model | 0 failures | at most 0 | once | logic on the model |
+| bist_reset | 0 outputs | at most 0 | once | logic |
+| bist_cosim | 0 failures | at most 0 | tt | logic on the extracted macro |
+| bist_route | 0 violations | at most 0 | once | routed logic |
+| bist_setup | 0.248 ns | at least 0 | slow and fast, 5 % derate | routed logic |
+| bist_hold | 0.153 ns | at least 0 | slow and fast, 5 % derate | routed logic |
+| match_delay_stretch | 1.472 ns | at most 1.0, stretch | ss, 125 C | extracted, missed |
+| energy_ratio_stretch | 54.15 % | at most 35, stretch | ff_hot | model, missed |
+| word_droop (cam_word) | 106.5 mV | at most 120 | ff_hot | extracted word alone |
+
 ## 4. Setup
 
 The project needs ngspice 45 with the IHP SG13G2 kit under $PDK_ROOT, a
