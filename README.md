@@ -99,7 +99,7 @@ device charge of one word plus the line's capacitance in the extracted word.
 
 ## 3. Results
 
-`.ci/run` on a clean clone of commit 31d0a59 took 43 minutes on 8 cores
+`.ci/run` on a clean clone of commit e587ab5 took 49 minutes on 8 cores
 and gave SIGNOFF PASS on both configurations, with every binding row met
 and 325 tests passed. doc/datasheet.md section 5 holds
 signoff's tables of that run. Every transistor row simulates the extracted
@@ -198,24 +198,24 @@ and python/post_match.py reads their match vectors. Every bench that prints
 a match reads MATCH 2.2 ns after CLK rises and just before the next rise.
 
 The table below gives each bench, its content and its run time per
-simulation in the clean-clone run of commit 31d0a59, on one ngspice thread
+simulation in the clean-clone run of commit e587ab5, on one ngspice thread
 each, with eight runs at a time. The droop time is that of abecam.
 
 | Bench | Content | Runs | Seconds a run |
 |---|---|---|---|
-| lookup | whole macro, 16 writes and 4 searches, 100 ns | 5 corners and ss at 125 C | 466 to 517 |
-| energy | whole macro preloaded by .ic, 2 warm-up and 16 random searches | tt | 396 |
-| columns | whole macro preloaded by .ic, 15 searches of the fixed key columns | tt | 382 |
-| delay | hit word and far-end one-bit miss, from CLK rising at the pin | ss_cold, -40 and 125 C | 23 to 32 |
-| race | hit word and far-end one-bit miss, held and falling lines | 5 corners, 40 samples | 21 to 48 |
-| cshare | charge-sharing word after a bit-3 miss, key at the setup limit | ff_hot, 1.08 and 1.32 V, 40 samples | 21 to 30 |
-| droop | hit M2 and segment-1-miss ML held for 10 ns | ff_hot (abecam); tt, ss_cold, ff_hot (cam_word) | 12 |
-| wsearch | write of all 16 bits at the setup limit, then one search with a hit and a miss | ss_cold, 40 samples | 28 to 41 |
-| write_hold | two writes and a search with inputs switching at CLK falling | tt, ff_hot, sf_cold, ss_cold at -40 and 125 C | 22 to 33 |
-| model | block runs, the model in Icarus and the delay pattern on transistors | 5 corners | 48 to 66 |
+| lookup | whole macro, 16 writes and 4 searches, 100 ns | 5 corners and ss at 125 C | 493 to 554 |
+| energy | whole macro preloaded by .ic, 2 warm-up and 16 random searches | tt | 429 |
+| columns | whole macro preloaded by .ic, 15 searches of the fixed key columns | tt | 417 |
+| delay | hit word and far-end one-bit miss, from CLK rising at the pin | ss_cold, -40 and 125 C | 34 to 48 |
+| race | hit word and far-end one-bit miss, held and falling lines | 5 corners, 40 samples | 24 to 59 |
+| cshare | charge-sharing word after a bit-3 miss, key at the setup limit | ff_hot, 1.08 and 1.32 V, 40 samples | 22 to 34 |
+| droop | hit M2 and segment-1-miss ML held for 10 ns | ff_hot (abecam); tt, ss_cold, ff_hot (cam_word) | 15 |
+| wsearch | write of all 16 bits at the setup limit, then one search with a hit and a miss | ss_cold, 40 samples | 36 to 58 |
+| write_hold | two writes and a search with inputs switching at CLK falling | tt, ff_hot, sf_cold, ss_cold at -40 and 125 C | 30 to 40 |
+| model | block runs, the model in Icarus and the delay pattern on transistors | 5 corners | 55 to 69 |
 | bist | the sequencer on the model with planted array faults, and the reset test | once | about 1 |
-| cosim | the sequencer in Verilator driving the whole macro, 39.4 cycles | tt | 1064 |
-| flow | synthesis, the stock OpenROAD flow and derated slack | once | 104 |
+| cosim | the sequencer in Verilator driving the whole macro, 39.4 cycles | tt | 1155 |
+| flow | synthesis, the stock OpenROAD flow and derated slack | once | 123 |
 
 The delay and race benches run one deck, benches/search.sp. The race bench
 also prints the times at which the one-bit-miss M2 falls below 0.35 V and

@@ -97,7 +97,7 @@ keeps every line and MATCH. A search alone passes with 1.5 ns of CLK high.
 
 The tables below are signoff's spec/table.md from `signoff run
 signoff/abecam.toml` and `signoff run signoff/cam_word.toml` in .ci/run on a
-clean clone of commit 31d0a59, which gave SIGNOFF PASS on both. Each row
+clean clone of commit e587ab5, which gave SIGNOFF PASS on both. Each row
 gives the worst value over its corners and samples and where it was found.
 Every transistor row simulates the extracted word with the periphery as
 schematics; signoff words such a row "on the schematic" because the
@@ -212,7 +212,7 @@ delay bench on the transistors at the same corner.
 | Q_WORD, Q_CHAIN, Q_ML, Q_LATCH | word per cycle, segment-1 match, hit, held MATCH | the word run, one cycle of each case |
 | C_M2 | capacitance of M2 | one extracted word, a known charge drawn from the floating M2 (benches/model_m2.sp) |
 
-The clean-clone run of commit 31d0a59 gave the agreement below. The error
+The clean-clone run of commit e587ab5 gave the agreement below. The error
 is the model's match delay against the transistors' delay pattern at the
 same corner, and its limit is 15 %.
 
@@ -306,7 +306,7 @@ and CB_DONE rises in cycle 37. In its own copy of the model the bench
 plants a MATCH bit stuck at 0 in word 5, then in word 12, and a dead array;
 each must raise FAIL with FAIL_IDX 5, 12 and 0, and never PASS or CB_DONE.
 The reset test (benches/bist_reset_tb.sv) counts the output bits that are
-unknown after reset. The results of the clean-clone run of commit 31d0a59
+unknown after reset. The results of the clean-clone run of commit e587ab5
 are listed below.
 
 | Check | Run | Result |
@@ -320,7 +320,7 @@ are listed below.
 | worst hold slack, slow and fast corners, 5 % derate | flow bench | 0.153 ns |
 
 The co-simulation runs 197 ns (39.4 cycles) of the whole macro and took
-1064 s on one thread. At the four captures every MATCH bit stood at least
+1155 s on one thread. At the four captures every MATCH bit stood at least
 0.50 VDD from the VDD/2 threshold. The routed block holds 656 cells with 91
 flip-flops in a core of 16,166 um2. Its SDC (flow/constraint.sdc) budgets
 MATCH at 2.2 ns after CLK rises, the datasheet's bound, against 1.991 ns
