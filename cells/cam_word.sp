@@ -15,21 +15,21 @@ XB1 BL1 BLB1 WL SL1 SLB1 C1 C0 VDD VSS cam_xnor
 XB0 BL0 BLB0 WL SL0 SLB0 C0 FOOT VDD VSS cam_xnor
 
 * segment 2, NOR block on M2; bit 15 is the far end
-XB4 BL4 BLB4 WL SL4 SLB4 M2 TAIL VDD VSS cam_xor
-XB5 BL5 BLB5 WL SL5 SLB5 M2 TAIL VDD VSS cam_xor
-XB6 BL6 BLB6 WL SL6 SLB6 M2 TAIL VDD VSS cam_xor
-XB7 BL7 BLB7 WL SL7 SLB7 M2 TAIL VDD VSS cam_xor
-XB8 BL8 BLB8 WL SL8 SLB8 M2 TAIL VDD VSS cam_xor
-XB9 BL9 BLB9 WL SL9 SLB9 M2 TAIL VDD VSS cam_xor
-XB10 BL10 BLB10 WL SL10 SLB10 M2 TAIL VDD VSS cam_xor
-XB11 BL11 BLB11 WL SL11 SLB11 M2 TAIL VDD VSS cam_xor
-XB12 BL12 BLB12 WL SL12 SLB12 M2 TAIL VDD VSS cam_xor
-XB13 BL13 BLB13 WL SL13 SLB13 M2 TAIL VDD VSS cam_xor
-XB14 BL14 BLB14 WL SL14 SLB14 M2 TAIL VDD VSS cam_xor
-XB15 BL15 BLB15 WL SL15 SLB15 M2 TAIL VDD VSS cam_xor
+XB4 BL4 BLB4 WL SL4 SLB4 M2 TAIL RM RMX VDD VSS cam_xor
+XB5 BL5 BLB5 WL SL5 SLB5 M2 TAIL RM RMX VDD VSS cam_xor
+XB6 BL6 BLB6 WL SL6 SLB6 M2 TAIL RM RMX VDD VSS cam_xor
+XB7 BL7 BLB7 WL SL7 SLB7 M2 TAIL RM RMX VDD VSS cam_xor
+XB8 BL8 BLB8 WL SL8 SLB8 M2 TAIL RM RMX VDD VSS cam_xor
+XB9 BL9 BLB9 WL SL9 SLB9 M2 TAIL RM RMX VDD VSS cam_xor
+XB10 BL10 BLB10 WL SL10 SLB10 M2 TAIL RM RMX VDD VSS cam_xor
+XB11 BL11 BLB11 WL SL11 SLB11 M2 TAIL RM RMX VDD VSS cam_xor
+XB12 BL12 BLB12 WL SL12 SLB12 M2 TAIL RM RMX VDD VSS cam_xor
+XB13 BL13 BLB13 WL SL13 SLB13 M2 TAIL RM RMX VDD VSS cam_xor
+XB14 BL14 BLB14 WL SL14 SLB14 M2 TAIL RM RMX VDD VSS cam_xor
+XB15 BL15 BLB15 WL SL15 SLB15 M2 TAIL RM RMX VDD VSS cam_xor
 
 * control and sense
-XCTRL PRE ML M1 FOOT M2 TAIL VDD VSS ml_ctrl
+XCTRL PRE ML M1 FOOT M2 TAIL RM RMX VDD VSS ml_ctrl
 XSENSE ML LCK MATCH VDD VSS ml_sense
 
 .ends cam_word

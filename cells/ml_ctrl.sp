@@ -2,7 +2,7 @@
 * ml_ctrl.sp    decoupled match-line control with late-evaluate replica
 * ---------------------------------------------------------------------------
 
-.subckt ml_ctrl PRE ML M1 FOOT M2 TAIL VDD VSS
+.subckt ml_ctrl PRE ML M1 FOOT M2 TAIL RM RMX VDD VSS
 
 * precharge
 XP1 M1 PRE VDD VDD sg13_lv_pmos w=0.30u l=0.13u   $ M1 and three chain nodes, about 4 fF, in 1.5 ns of precharge
@@ -25,25 +25,11 @@ XN3 MLX M2  VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XP4 ML  M2  VDD VDD sg13_lv_pmos w=0.30u l=0.13u    $ holds ML on a segment-2 miss against a late N3
 
 * M2 replica
-* RM sees copies of N2 and of one pull-down with its gate at VDD, into
-* about 1.3 times the M2 load, so it falls after any one-bit-miss M2 at every
-* corner and under mismatch.
+* RM and RMX run the length of the row beside M2 and TAIL, and carry an off
+* pull-down in every XOR cell, so only the active copies sit here.
 XPR  RM  PRE VDD VDD sg13_lv_pmos w=0.50u l=0.13u
-XRPD RM  VDD RMX VSS sg13_lv_nmos w=0.20u l=0.18u    $ same device as the cam_xor pull-down
+XRPD RM  VDD RMX VSS sg13_lv_nmos w=0.30u l=0.13u    $ same device as the cam_xor pull-down
 XRN2 RMX M1B VSS VSS sg13_lv_nmos w=0.60u l=0.13u    $ same device as N2
-XRJ1 RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u    $ twelve off pull-down drains, as on M2
-XRJ2 RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u
-XRJ3 RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u
-XRJ4 RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u
-XRJ5 RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u
-XRJ6 RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u
-XRJ7 RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u
-XRJ8 RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u
-XRJ9 RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u
-XRJA RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u
-XRJB RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u
-XRJC RM  VSS VSS VSS sg13_lv_nmos w=0.20u l=0.18u
-XRC  VSS RM  VSS VSS sg13_lv_nmos w=1.50u l=0.80u    $ gate load for the M2 wire share, 1.3x its estimate
 
 * late-evaluate inverter
 XEVP EVL RM VDD VDD sg13_lv_pmos w=0.30u l=0.13u    $ strong NMOS sets the trip low, so EVL waits for RM
