@@ -18,4 +18,8 @@ XIBN KP KB VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XSBP SLB KP VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 XSBN SLB KP VSS VSS sg13_lv_nmos w=1.50u l=0.13u
 
+* estimated wires, 0.2 fF/um
+CWSL  SL  VSS 2f     $ 10 um to the column's lower end
+CWSLB SLB VSS 2f
+
 .ends sl_driver

@@ -20,4 +20,8 @@ XBBP2 BLB DIN VDD VDD sg13_lv_pmos w=0.60u l=0.13u
 XBBN1 BLB WE  BBX VSS sg13_lv_nmos w=1.20u l=0.13u
 XBBN2 BBX DIN VSS VSS sg13_lv_nmos w=1.20u l=0.13u
 
+* estimated wires, 0.2 fF/um
+CWBL  BL  VSS 2f     $ 10 um to the column's lower end
+CWBLB BLB VSS 2f
+
 .ends write_driver
