@@ -5,6 +5,7 @@ abecam cosim, self-test sequencer in Verilator driving the whole macro
 
 .include ../cells/abecam.sp
 .include ../cells/cam_array.sp
+.include ../cells/cam_pair.sp
 .include ../cells/cam_word.sp
 
 .param vdd=1.2

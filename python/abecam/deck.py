@@ -62,8 +62,11 @@ def wrap(words, first="+", width=96):
 
 
 def cell_node(word, bit, side):
-    """A stored node of the drawn word, whose extraction names it bit_side."""
-    return f"v({MACRO}.xarray.xw{word}.xb{bit}_{side})"
+    """A stored node of the drawn pair, whose extraction names it row_bit_side.
+
+    Word 2k is row x0 of pair k and word 2k+1 its row x1.
+    """
+    return f"v({MACRO}.xarray.xp{word // 2}.x{word % 2}_xb{bit}_{side})"
 
 
 def search_times(index):
@@ -80,6 +83,7 @@ def render(plan):
            "",
            ".include ../cells/abecam.sp",
            ".include ../cells/cam_array.sp",
+           ".include ../cells/cam_pair.sp",
            ".include ../cells/cam_word.sp",
            "",
            ".param vdd=1.2",
