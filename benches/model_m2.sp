@@ -60,28 +60,33 @@ VK14B SLB14 VSS {vdd}
 VK15  SL15  VSS {vdd}
 VK15B SLB15 VSS 0
 
-* the word
+* the pair, both rows holding the word
 XW BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL
-+ BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB WL
++ BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB WL WL
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ PRE LCK MATCH VDD VSS cam_word
-CM MATCH VSS 5f
++ PRE LCK MATCH MATCH1 VDD VSS cam_pair
+CM  MATCH  VSS 5f
+CM1 MATCH1 VSS 5f
 
 * charge drawn from M2 between 4 and 5 ns
-IDRAW xw.m2 VSS PWL(0 0 4n 0 4.01n {charge/1n} 5n {charge/1n} 5.01n 0)
+IDRAW xw.x0.m2 VSS PWL(0 0 4n 0 4.01n {charge/1n} 5n {charge/1n} 5.01n 0)
 
-.ic v(xw.xb0.d)={vdd} v(xw.xb0.db)=0 v(xw.xb1.d)={vdd} v(xw.xb1.db)=0 v(xw.xb2.d)=0 v(xw.xb2.db)={vdd} v(xw.xb3.d)=0 v(xw.xb3.db)={vdd}
-+ v(xw.xb4.d)=0 v(xw.xb4.db)={vdd} v(xw.xb5.d)=0 v(xw.xb5.db)={vdd} v(xw.xb6.d)={vdd} v(xw.xb6.db)=0 v(xw.xb7.d)={vdd} v(xw.xb7.db)=0
-+ v(xw.xb8.d)={vdd} v(xw.xb8.db)=0 v(xw.xb9.d)=0 v(xw.xb9.db)={vdd} v(xw.xb10.d)={vdd} v(xw.xb10.db)=0 v(xw.xb11.d)=0 v(xw.xb11.db)={vdd}
-+ v(xw.xb12.d)=0 v(xw.xb12.db)={vdd} v(xw.xb13.d)={vdd} v(xw.xb13.db)=0 v(xw.xb14.d)=0 v(xw.xb14.db)={vdd} v(xw.xb15.d)={vdd} v(xw.xb15.db)=0
+.ic v(xw.x0.xb0.d)={vdd} v(xw.x0.xb0.db)=0 v(xw.x0.xb1.d)={vdd} v(xw.x0.xb1.db)=0 v(xw.x0.xb2.d)=0 v(xw.x0.xb2.db)={vdd} v(xw.x0.xb3.d)=0 v(xw.x0.xb3.db)={vdd}
++ v(xw.x0.xb4.d)=0 v(xw.x0.xb4.db)={vdd} v(xw.x0.xb5.d)=0 v(xw.x0.xb5.db)={vdd} v(xw.x0.xb6.d)={vdd} v(xw.x0.xb6.db)=0 v(xw.x0.xb7.d)={vdd} v(xw.x0.xb7.db)=0
++ v(xw.x0.xb8.d)={vdd} v(xw.x0.xb8.db)=0 v(xw.x0.xb9.d)=0 v(xw.x0.xb9.db)={vdd} v(xw.x0.xb10.d)={vdd} v(xw.x0.xb10.db)=0 v(xw.x0.xb11.d)=0 v(xw.x0.xb11.db)={vdd}
++ v(xw.x0.xb12.d)=0 v(xw.x0.xb12.db)={vdd} v(xw.x0.xb13.d)={vdd} v(xw.x0.xb13.db)=0 v(xw.x0.xb14.d)=0 v(xw.x0.xb14.db)={vdd} v(xw.x0.xb15.d)={vdd} v(xw.x0.xb15.db)=0
+.ic v(xw.x1.xb0.d)={vdd} v(xw.x1.xb0.db)=0 v(xw.x1.xb1.d)={vdd} v(xw.x1.xb1.db)=0 v(xw.x1.xb2.d)=0 v(xw.x1.xb2.db)={vdd} v(xw.x1.xb3.d)=0 v(xw.x1.xb3.db)={vdd}
++ v(xw.x1.xb4.d)=0 v(xw.x1.xb4.db)={vdd} v(xw.x1.xb5.d)=0 v(xw.x1.xb5.db)={vdd} v(xw.x1.xb6.d)={vdd} v(xw.x1.xb6.db)=0 v(xw.x1.xb7.d)={vdd} v(xw.x1.xb7.db)=0
++ v(xw.x1.xb8.d)={vdd} v(xw.x1.xb8.db)=0 v(xw.x1.xb9.d)=0 v(xw.x1.xb9.db)={vdd} v(xw.x1.xb10.d)={vdd} v(xw.x1.xb10.db)=0 v(xw.x1.xb11.d)=0 v(xw.x1.xb11.db)={vdd}
++ v(xw.x1.xb12.d)=0 v(xw.x1.xb12.db)={vdd} v(xw.x1.xb13.d)={vdd} v(xw.x1.xb13.db)=0 v(xw.x1.xb14.d)=0 v(xw.x1.xb14.db)={vdd} v(xw.x1.xb15.d)={vdd} v(xw.x1.xb15.db)=0
 
 .tran 5p 5.5n
-.save v(xw.m2)
+.save v(xw.x0.m2)
 
-.meas tran m2_a find v(xw.m2) at=2.9n
-.meas tran m2_b find v(xw.m2) at=3.95n
-.meas tran m2_c find v(xw.m2) at=5.1n
+.meas tran m2_a find v(xw.x0.m2) at=2.9n
+.meas tran m2_b find v(xw.x0.m2) at=3.95n
+.meas tran m2_c find v(xw.x0.m2) at=5.1n
 .meas tran m2_leak_mv param='(m2_a - m2_b)*1e3'
 .meas tran m2_ff param='charge*1e15/((m2_b - m2_c) - (m2_a - m2_b)*1.15/1.05)'
 

@@ -66,29 +66,34 @@ VK13B SLB13 VSS 0
 VK14  SL14  VSS 0
 VK14B SLB14 VSS {vdd}
 
-* the word
+* the pair, both rows holding the word
 XW BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL BL
-+ BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB WL
++ BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB BLB WL WL
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ PRE LCK MATCH VDD VSS cam_word
-CM MATCH VSS 5f                  $ output routing and a flip-flop input
++ PRE LCK MATCH MATCH1 VDD VSS cam_pair
+CM  MATCH  VSS 5f                 $ output routing and a flip-flop input
+CM1 MATCH1 VSS 5f
 
-.ic v(xw.xb0.d)={vdd} v(xw.xb0.db)=0 v(xw.xb1.d)={vdd} v(xw.xb1.db)=0 v(xw.xb2.d)=0 v(xw.xb2.db)={vdd} v(xw.xb3.d)=0 v(xw.xb3.db)={vdd}
-+ v(xw.xb4.d)=0 v(xw.xb4.db)={vdd} v(xw.xb5.d)=0 v(xw.xb5.db)={vdd} v(xw.xb6.d)={vdd} v(xw.xb6.db)=0 v(xw.xb7.d)={vdd} v(xw.xb7.db)=0
-+ v(xw.xb8.d)={vdd} v(xw.xb8.db)=0 v(xw.xb9.d)=0 v(xw.xb9.db)={vdd} v(xw.xb10.d)={vdd} v(xw.xb10.db)=0 v(xw.xb11.d)=0 v(xw.xb11.db)={vdd}
-+ v(xw.xb12.d)=0 v(xw.xb12.db)={vdd} v(xw.xb13.d)={vdd} v(xw.xb13.db)=0 v(xw.xb14.d)=0 v(xw.xb14.db)={vdd} v(xw.xb15.d)={vdd} v(xw.xb15.db)=0
+.ic v(xw.x0.xb0.d)={vdd} v(xw.x0.xb0.db)=0 v(xw.x0.xb1.d)={vdd} v(xw.x0.xb1.db)=0 v(xw.x0.xb2.d)=0 v(xw.x0.xb2.db)={vdd} v(xw.x0.xb3.d)=0 v(xw.x0.xb3.db)={vdd}
++ v(xw.x0.xb4.d)=0 v(xw.x0.xb4.db)={vdd} v(xw.x0.xb5.d)=0 v(xw.x0.xb5.db)={vdd} v(xw.x0.xb6.d)={vdd} v(xw.x0.xb6.db)=0 v(xw.x0.xb7.d)={vdd} v(xw.x0.xb7.db)=0
++ v(xw.x0.xb8.d)={vdd} v(xw.x0.xb8.db)=0 v(xw.x0.xb9.d)=0 v(xw.x0.xb9.db)={vdd} v(xw.x0.xb10.d)={vdd} v(xw.x0.xb10.db)=0 v(xw.x0.xb11.d)=0 v(xw.x0.xb11.db)={vdd}
++ v(xw.x0.xb12.d)=0 v(xw.x0.xb12.db)={vdd} v(xw.x0.xb13.d)={vdd} v(xw.x0.xb13.db)=0 v(xw.x0.xb14.d)=0 v(xw.x0.xb14.db)={vdd} v(xw.x0.xb15.d)={vdd} v(xw.x0.xb15.db)=0
+.ic v(xw.x1.xb0.d)={vdd} v(xw.x1.xb0.db)=0 v(xw.x1.xb1.d)={vdd} v(xw.x1.xb1.db)=0 v(xw.x1.xb2.d)=0 v(xw.x1.xb2.db)={vdd} v(xw.x1.xb3.d)=0 v(xw.x1.xb3.db)={vdd}
++ v(xw.x1.xb4.d)=0 v(xw.x1.xb4.db)={vdd} v(xw.x1.xb5.d)=0 v(xw.x1.xb5.db)={vdd} v(xw.x1.xb6.d)={vdd} v(xw.x1.xb6.db)=0 v(xw.x1.xb7.d)={vdd} v(xw.x1.xb7.db)=0
++ v(xw.x1.xb8.d)={vdd} v(xw.x1.xb8.db)=0 v(xw.x1.xb9.d)=0 v(xw.x1.xb9.db)={vdd} v(xw.x1.xb10.d)={vdd} v(xw.x1.xb10.db)=0 v(xw.x1.xb11.d)=0 v(xw.x1.xb11.db)={vdd}
++ v(xw.x1.xb12.d)=0 v(xw.x1.xb12.db)={vdd} v(xw.x1.xb13.d)={vdd} v(xw.x1.xb13.db)=0 v(xw.x1.xb14.d)=0 v(xw.x1.xb14.db)={vdd} v(xw.x1.xb15.d)={vdd} v(xw.x1.xb15.db)=0
 
 .tran 5p 32.5n
-.save v(pre) v(lck) v(match) v(xw.m1) v(xw.m2) v(xw.ml) v(xw.xctrl.m1b) v(xw.xctrl.rm) v(xw.xctrl.evl) i(vdd)
+.save v(pre) v(lck) v(match) v(xw.x0.m1) v(xw.x0.m2) v(xw.x0.ml) v(xw.x0.xctrl.m1b) v(xw.x0.xctrl.rm) v(xw.x0.xctrl.evl) i(vdd)
 
 * stage delays of the hit after a miss, cycle 4 (PRE rising near 22.8 ns)
 .meas tran t_pre when v(pre)='0.5*vdd'           rise=1 from=22.5n to=25n
-.meas tran t_m1  when v(xw.m1)='0.5*vdd'         fall=1 from=22.5n to=25n
-.meas tran t_m1b when v(xw.xctrl.m1b)='0.5*vdd'  rise=1 from=22.5n to=25n
-.meas tran t_rm  when v(xw.xctrl.rm)='0.5*vdd'   fall=1 from=22.5n to=25n
-.meas tran t_evl when v(xw.xctrl.evl)='0.5*vdd'  rise=1 from=22.5n to=25n
-.meas tran t_ml  when v(xw.ml)='0.5*vdd'         fall=1 from=22.5n to=25n
+.meas tran t_m1  when v(xw.x0.m1)='0.5*vdd'         fall=1 from=22.5n to=25n
+.meas tran t_m1b when v(xw.x0.xctrl.m1b)='0.5*vdd'  rise=1 from=22.5n to=25n
+.meas tran t_rm  when v(xw.x0.xctrl.rm)='0.5*vdd'   fall=1 from=22.5n to=25n
+.meas tran t_evl when v(xw.x0.xctrl.evl)='0.5*vdd'  rise=1 from=22.5n to=25n
+.meas tran t_ml  when v(xw.x0.ml)='0.5*vdd'         fall=1 from=22.5n to=25n
 .meas tran t_match when v(match)='0.5*vdd'       rise=1 from=22.5n to=25n
 .meas tran chain_ns param='(t_m1 - t_pre)*1e9'
 .meas tran m1_ns    param='(t_m1b - t_m1)*1e9'
@@ -98,19 +103,20 @@ CM MATCH VSS 5f                  $ output routing and a flip-flop input
 .meas tran sense_ns param='(t_match - t_ml)*1e9'
 
 * M2 of the far-end one-bit miss, cycle 3
-.meas tran t_m1b_miss when v(xw.xctrl.m1b)='0.5*vdd' rise=1 from=17.5n to=20n
-.meas tran t_m2_miss  when v(xw.m2)='0.5*vdd'        fall=1 from=17.5n to=20n
+.meas tran t_m1b_miss when v(xw.x0.xctrl.m1b)='0.5*vdd' rise=1 from=17.5n to=20n
+.meas tran t_m2_miss  when v(xw.x0.m2)='0.5*vdd'        fall=1 from=17.5n to=20n
 .meas tran m2_ns param='(t_m2_miss - t_m1b_miss)*1e9'
 
 * charge from VDD in each cycle, CLK rising to CLK rising
+* Both rows of the pair make the same search, so one word draws half.
 .meas tran q1 integ i(vdd) from=7.5n  to=12.5n
 .meas tran q3 integ i(vdd) from=17.5n to=22.5n
 .meas tran q4 integ i(vdd) from=22.5n to=27.5n
 .meas tran q5 integ i(vdd) from=27.5n to=32.5n
-.meas tran miss_fc          param='-q1*1e15'
-.meas tran segment2_miss_fc param='-q3*1e15'
-.meas tran hit_first_fc     param='-q4*1e15'
-.meas tran hit_again_fc     param='-q5*1e15'
+.meas tran miss_fc          param='-q1*1e15/2'
+.meas tran segment2_miss_fc param='-q3*1e15/2'
+.meas tran hit_first_fc     param='-q4*1e15/2'
+.meas tran hit_again_fc     param='-q5*1e15/2'
 
 * MATCH at the end of each searched cycle, as bits
 .meas tran match_c2 find v(match) at=17.4n

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "python"))
 from abecam import plan  # noqa: E402
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)")
-HIERARCHY = re.compile(r"\b(x\w+)\.(x\w+)\.(\w+)\b", re.IGNORECASE)
+HIERARCHY = re.compile(r"\b(x\w+)\.(x\w+(?:\.\w+)+)\b", re.IGNORECASE)
 
 # ---------------------------------------------------------------------------
 # Figures
@@ -79,8 +79,8 @@ def extracted(netlist_text):
 
 
 def flatten_names(text):
-    """Magic names a net inside a subcircuit of the drawn word a_b, not a.b."""
-    return HIERARCHY.sub(lambda m: f"{m.group(1)}.{m.group(2)}_{m.group(3)}", text)
+    """Magic names a net inside the drawn pair a_b_c, not a.b.c."""
+    return HIERARCHY.sub(lambda m: f"{m.group(1)}.{m.group(2).replace('.', '_')}", text)
 
 
 def assemble(deck, header, netlist, flat, params=None):

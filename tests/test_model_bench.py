@@ -91,6 +91,12 @@ def test_flatten_names_of_the_drawn_word():
     assert model_bench.flatten_names(text) == ".save v(xw.xctrl_m1b) v(xw.m2)\n.ic v(xhit.xb0_d)={vdd}"
 
 
+def test_flatten_names_of_the_drawn_pair():
+    text = ".save v(xw.x0.xctrl.m1b) v(xw.x1.m2)\nIDRAW xw.x0.m2 VSS 1\n.ic v(xw.x1.xb15.db)=0"
+    assert model_bench.flatten_names(text) == (
+        ".save v(xw.x0_xctrl_m1b) v(xw.x1_m2)\nIDRAW xw.x0_m2 VSS 1\n.ic v(xw.x1_xb15_db)=0")
+
+
 def test_assemble_replaces_includes_and_parameters(tmp_path):
     deck = tmp_path / "deck.sp"
     deck.write_text("title line\n.include ../cells/cam_word.sp\n.param vdd=1.2\n"
