@@ -6,6 +6,7 @@ PYTHON     ?= python3
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 CONFIG     := signoff/abecam.toml
 WORD       := signoff/cam_word.toml
+PAIR       := signoff/cam_pair.toml
 CORNER     ?= tt
 BENCHES    := delay race cshare droop wsearch write_hold lookup energy columns \
               model bist cosim flow
@@ -21,16 +22,18 @@ all: layout decks test
 # Build
 # ---------------------------------------------------------------------------
 
-layout: build/gds/cam_word.gds
+DRAWN      := cam_word cam_pair cam_array
 
-build/gds/cam_word.gds: layout/*.py
-	$(KLAYOUT_PY) layout/cam_word.py $@
+layout: $(patsubst %,build/gds/%.gds,$(DRAWN))
+
+build/gds/%.gds: layout/*.py
+	$(KLAYOUT_PY) layout/$*.py $@
 
 decks:
 	$(PYTHON) python/make_decks.py
 
-picture: build/gds/cam_word.gds
-	$(KLAYOUT_PY) layout/picture.py $< doc/cam_word.png
+picture: build/gds/cam_pair.gds
+	$(KLAYOUT_PY) layout/picture.py $< doc/cam_pair.png
 
 # Verilator library of the self-test sequencer for the cosim bench. The
 # folder is emptied first and the library looked for afterwards, because
@@ -68,6 +71,7 @@ $(addprefix sim-,$(BENCHES)): sim-%: layout cosim
 
 signoff: layout cosim
 	signoff run $(WORD)
+	signoff run $(PAIR)
 	signoff run $(CONFIG)
 
 # ---------------------------------------------------------------------------
