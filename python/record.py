@@ -119,12 +119,13 @@ def build(tree):
 
 
 def netlist(tree):
-    """Whether the sweep simulates the drawn word, from the configuration it runs."""
+    """The drawn leaf that the sweep simulates, from the configuration it runs."""
     with open(tree / CONFIG, "rb") as handle:
         config = tomllib.load(handle)
-    drawn = any(cell.get("name") == "cam_word" and cell.get("layout")
-                for cell in config.get("cell", []))
-    return "extracted cam_word" if drawn else "schematic cam_word"
+    drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    if not drawn:
+        return "schematic cells"
+    return "extracted " + " and ".join(drawn)
 
 
 def record_pulldown():

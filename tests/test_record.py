@@ -39,3 +39,18 @@ def test_missing_figure_fails(tmp_path):
 def test_missing_runs_fail(tmp_path):
     with pytest.raises(FileNotFoundError):
         record.collect(tmp_path, "delay", ["match_delay_ns"])
+
+
+def test_netlist_names_the_drawn_leaf(tmp_path):
+    config = tmp_path / record.CONFIG
+    config.parent.mkdir(parents=True)
+    config.write_text('[[cell]]\nname = "cam_pair"\nlayout = "build/gds/cam_pair.gds"\n'
+                      '[[cell]]\nname = "sl_driver"\n')
+    assert record.netlist(tmp_path) == "extracted cam_pair"
+    config.write_text('[[cell]]\nname = "cam_pair"\n')
+    assert record.netlist(tmp_path) == "schematic cells"
+
+
+def test_netlist_needs_its_configuration(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        record.netlist(tmp_path)
