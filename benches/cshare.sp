@@ -6,6 +6,7 @@ abecam charge sharing, chain emptied by the previous search
 
 .include column_rig.sp
 .include ../cells/cam_word.sp
+.include ../cells/cam_pair.sp
 
 .param vdd=1.2
 .option method=gear reltol=1e-4
@@ -68,58 +69,62 @@ XRIG VDD VSS CLK
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
 + column_rig
 
-* charge-sharing word A5C3, missing only in bit 0 next to N1; hit word A5C2
-XCS BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0
+* pair: charge-sharing word A5C3 in X0, missing only in bit 0 next to N1;
+* hit word A5C2 in X1
+XPAIR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ PRE LCK MATCH_CS VDD VSS cam_word
-XHIT BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL1
-+ SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
-+ SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ PRE LCK MATCH_HIT VDD VSS cam_word
++ PRE LCK MATCH_CS MATCH_HIT VDD VSS cam_pair
 CMC MATCH_CS VSS 5f             $ output routing and a flip-flop input
 CMH MATCH_HIT VSS 5f
 
-.ic v(xcs.xb0.d)={vdd} v(xcs.xb0.db)=0 v(xcs.xb1.d)={vdd} v(xcs.xb1.db)=0 v(xcs.xb2.d)=0 v(xcs.xb2.db)={vdd} v(xcs.xb3.d)=0 v(xcs.xb3.db)={vdd}
-+ v(xcs.xb4.d)=0 v(xcs.xb4.db)={vdd} v(xcs.xb5.d)=0 v(xcs.xb5.db)={vdd} v(xcs.xb6.d)={vdd} v(xcs.xb6.db)=0 v(xcs.xb7.d)={vdd} v(xcs.xb7.db)=0
-+ v(xcs.xb8.d)={vdd} v(xcs.xb8.db)=0 v(xcs.xb9.d)=0 v(xcs.xb9.db)={vdd} v(xcs.xb10.d)={vdd} v(xcs.xb10.db)=0 v(xcs.xb11.d)=0 v(xcs.xb11.db)={vdd}
-+ v(xcs.xb12.d)=0 v(xcs.xb12.db)={vdd} v(xcs.xb13.d)={vdd} v(xcs.xb13.db)=0 v(xcs.xb14.d)=0 v(xcs.xb14.db)={vdd} v(xcs.xb15.d)={vdd} v(xcs.xb15.db)=0
-.ic v(xhit.xb0.d)=0 v(xhit.xb0.db)={vdd} v(xhit.xb1.d)={vdd} v(xhit.xb1.db)=0 v(xhit.xb2.d)=0 v(xhit.xb2.db)={vdd} v(xhit.xb3.d)=0 v(xhit.xb3.db)={vdd}
-+ v(xhit.xb4.d)=0 v(xhit.xb4.db)={vdd} v(xhit.xb5.d)=0 v(xhit.xb5.db)={vdd} v(xhit.xb6.d)={vdd} v(xhit.xb6.db)=0 v(xhit.xb7.d)={vdd} v(xhit.xb7.db)=0
-+ v(xhit.xb8.d)={vdd} v(xhit.xb8.db)=0 v(xhit.xb9.d)=0 v(xhit.xb9.db)={vdd} v(xhit.xb10.d)={vdd} v(xhit.xb10.db)=0 v(xhit.xb11.d)=0 v(xhit.xb11.db)={vdd}
-+ v(xhit.xb12.d)=0 v(xhit.xb12.db)={vdd} v(xhit.xb13.d)={vdd} v(xhit.xb13.db)=0 v(xhit.xb14.d)=0 v(xhit.xb14.db)={vdd} v(xhit.xb15.d)={vdd} v(xhit.xb15.db)=0
+* Nets inside a word carry their extracted names (xb0_d, xctrl_m1b), because
+* signoff renames probes only below an instance of a listed cell, and cam_word
+* sits inside the pair. The same names hold when cam_pair itself is listed.
+.ic v(xpair.x0.xb0_d)={vdd} v(xpair.x0.xb0_db)=0 v(xpair.x0.xb1_d)={vdd} v(xpair.x0.xb1_db)=0 v(xpair.x0.xb2_d)=0 v(xpair.x0.xb2_db)={vdd} v(xpair.x0.xb3_d)=0 v(xpair.x0.xb3_db)={vdd}
++ v(xpair.x0.xb4_d)=0 v(xpair.x0.xb4_db)={vdd} v(xpair.x0.xb5_d)=0 v(xpair.x0.xb5_db)={vdd} v(xpair.x0.xb6_d)={vdd} v(xpair.x0.xb6_db)=0 v(xpair.x0.xb7_d)={vdd} v(xpair.x0.xb7_db)=0
++ v(xpair.x0.xb8_d)={vdd} v(xpair.x0.xb8_db)=0 v(xpair.x0.xb9_d)=0 v(xpair.x0.xb9_db)={vdd} v(xpair.x0.xb10_d)={vdd} v(xpair.x0.xb10_db)=0 v(xpair.x0.xb11_d)=0 v(xpair.x0.xb11_db)={vdd}
++ v(xpair.x0.xb12_d)=0 v(xpair.x0.xb12_db)={vdd} v(xpair.x0.xb13_d)={vdd} v(xpair.x0.xb13_db)=0 v(xpair.x0.xb14_d)=0 v(xpair.x0.xb14_db)={vdd} v(xpair.x0.xb15_d)={vdd} v(xpair.x0.xb15_db)=0
+.ic v(xpair.x1.xb0_d)=0 v(xpair.x1.xb0_db)={vdd} v(xpair.x1.xb1_d)={vdd} v(xpair.x1.xb1_db)=0 v(xpair.x1.xb2_d)=0 v(xpair.x1.xb2_db)={vdd} v(xpair.x1.xb3_d)=0 v(xpair.x1.xb3_db)={vdd}
++ v(xpair.x1.xb4_d)=0 v(xpair.x1.xb4_db)={vdd} v(xpair.x1.xb5_d)=0 v(xpair.x1.xb5_db)={vdd} v(xpair.x1.xb6_d)={vdd} v(xpair.x1.xb6_db)=0 v(xpair.x1.xb7_d)={vdd} v(xpair.x1.xb7_db)=0
++ v(xpair.x1.xb8_d)={vdd} v(xpair.x1.xb8_db)=0 v(xpair.x1.xb9_d)=0 v(xpair.x1.xb9_db)={vdd} v(xpair.x1.xb10_d)={vdd} v(xpair.x1.xb10_db)=0 v(xpair.x1.xb11_d)=0 v(xpair.x1.xb11_db)={vdd}
++ v(xpair.x1.xb12_d)=0 v(xpair.x1.xb12_db)={vdd} v(xpair.x1.xb13_d)={vdd} v(xpair.x1.xb13_db)=0 v(xpair.x1.xb14_d)=0 v(xpair.x1.xb14_db)={vdd} v(xpair.x1.xb15_d)={vdd} v(xpair.x1.xb15_db)=0
 
 * chain left by the previous search
 * Under A5CB bit 3 blocks M1 while N1 drained the three lower chain nodes and
 * FOOT; precharge never reaches them, so they start empty instead of from a
 * simulated first cycle.
-.ic v(xcs.c2)=0 v(xcs.c1)=0 v(xcs.c0)=0 v(xcs.foot)=0 v(xhit.foot)=0
+.ic v(xpair.x0.c2)=0 v(xpair.x0.c1)=0 v(xpair.x0.c0)=0 v(xpair.x0.foot)=0 v(xpair.x1.foot)=0
 
 .tran 5p 7.5n
-.save v(clk) v(lck) v(xcs.ml) v(xcs.m1) v(xcs.xctrl.m1b) v(xhit.m2) v(xhit.m1) v(xhit.xctrl.m1b) v(match_cs) v(match_hit)
+.save v(clk) v(lck) v(xpair.x0.ml) v(xpair.x0.m1) v(xpair.x0.xctrl_m1b) v(xpair.x1.m2) v(xpair.x1.m1) v(xpair.x1.xctrl_m1b)
++ v(xpair.x0.xsense_lckb) v(xpair.x1.xsense_lckb) v(match_cs) v(match_hit)
 
 * clock and latch close
-.meas tran t_clk   when v(clk)='0.5*vdd' rise=1 from=2.3n to=2.8n
-.meas tran t_close when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
+* Each latch closes when its own LCKB has risen, after LCK has fallen.
+.meas tran t_clk     when v(clk)='0.5*vdd' rise=1 from=2.3n to=2.8n
+.meas tran t_close   when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
+.meas tran t_cs_lckb  when v(xpair.x0.xsense_lckb)='0.5*vdd' rise=1 from=4.9n to=5.6n
+.meas tran t_hit_lckb when v(xpair.x1.xsense_lckb)='0.5*vdd' rise=1 from=4.9n to=5.6n
+.meas tran lckb_after_lck_ns param='(max(t_cs_lckb, t_hit_lckb) - t_close)*1e9'
 
-* held lines, from CLK rising until the latch closes
-* The window runs past the close and each line is lifted by VDD once LCK has
-* fallen, so the minimum ends at the close at every corner.
-.meas tran cs_ml_min  min par('v(xcs.ml)  + (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
-.meas tran hit_m2_min min par('v(xhit.m2) + (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
+* held lines, from CLK rising until the word's own latch has closed
+* The window runs past the close and each line is lifted by VDD once its
+* word's LCKB has risen, so the minimum ends at that close at every corner.
+.meas tran cs_ml_min  min par('v(xpair.x0.ml) + (time > 4.5e-9 && v(xpair.x0.xsense_lckb) > 0.5*vdd ? vdd : 0)') from=2.5n to=5.6n
+.meas tran hit_m2_min min par('v(xpair.x1.m2) + (time > 4.5e-9 && v(xpair.x1.xsense_lckb) > 0.5*vdd ? vdd : 0)') from=2.5n to=5.6n
 .meas tran ml_min_frac param='min(cs_ml_min, hit_m2_min)/vdd'
 
 * M1 against its inverter
-.meas tran cs_m1_min  min par('v(xcs.m1) + (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
-.meas tran cs_m1b_max max par('v(xcs.xctrl.m1b) - (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
+.meas tran cs_m1_min  min par('v(xpair.x0.m1) + (time > 4.5e-9 && v(xpair.x0.xsense_lckb) > 0.5*vdd ? vdd : 0)') from=2.5n to=5.6n
+.meas tran cs_m1b_max max par('v(xpair.x0.xctrl_m1b) - (time > 4.5e-9 && v(xpair.x0.xsense_lckb) > 0.5*vdd ? vdd : 0)') from=2.5n to=5.6n
 .meas tran cs_m1_min_frac  param='cs_m1_min/vdd'
 .meas tran cs_m1b_max_frac param='cs_m1b_max/vdd'
 
 * M1 inverter trip, estimated as the M1 level at which the hit word's M1B has
 * risen to 0.1 VDD while its M1 falls in evaluation
-.meas tran m1_trip find v(xhit.m1) when v(xhit.xctrl.m1b)='0.1*vdd' rise=1 from=2.5n to=4.5n
+.meas tran m1_trip find v(xpair.x1.m1) when v(xpair.x1.xctrl_m1b)='0.1*vdd' rise=1 from=2.5n to=4.5n
 .meas tran m1_trip_frac param='m1_trip/vdd'
 .meas tran cs_m1_margin_frac param='(cs_m1_min - m1_trip)/vdd'
 

@@ -6,6 +6,7 @@ abecam search of the critical words, hit against a far-end one-bit miss
 
 .include column_rig.sp
 .include ../cells/cam_word.sp
+.include ../cells/cam_pair.sp
 
 .param vdd=1.2
 .option method=gear reltol=1e-4
@@ -68,40 +69,42 @@ XRIG VDD VSS CLK
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
 + column_rig
 
-* hit word A5C3, one-bit-miss word 25C3 missing in bit 15
-XHIT BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0
+* pair: hit word A5C3 in X0, one-bit-miss word 25C3 missing in bit 15 in X1
+XPAIR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ PRE LCK MATCH_HIT VDD VSS cam_word
-XMISS BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL1
-+ SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
-+ SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ PRE LCK MATCH_MISS VDD VSS cam_word
++ PRE LCK MATCH_HIT MATCH_MISS VDD VSS cam_pair
 CMH MATCH_HIT VSS 5f            $ output routing and a flip-flop input
 CMM MATCH_MISS VSS 5f
 
-.ic v(xhit.xb0.d)={vdd} v(xhit.xb0.db)=0 v(xhit.xb1.d)={vdd} v(xhit.xb1.db)=0 v(xhit.xb2.d)=0 v(xhit.xb2.db)={vdd} v(xhit.xb3.d)=0 v(xhit.xb3.db)={vdd}
-+ v(xhit.xb4.d)=0 v(xhit.xb4.db)={vdd} v(xhit.xb5.d)=0 v(xhit.xb5.db)={vdd} v(xhit.xb6.d)={vdd} v(xhit.xb6.db)=0 v(xhit.xb7.d)={vdd} v(xhit.xb7.db)=0
-+ v(xhit.xb8.d)={vdd} v(xhit.xb8.db)=0 v(xhit.xb9.d)=0 v(xhit.xb9.db)={vdd} v(xhit.xb10.d)={vdd} v(xhit.xb10.db)=0 v(xhit.xb11.d)=0 v(xhit.xb11.db)={vdd}
-+ v(xhit.xb12.d)=0 v(xhit.xb12.db)={vdd} v(xhit.xb13.d)={vdd} v(xhit.xb13.db)=0 v(xhit.xb14.d)=0 v(xhit.xb14.db)={vdd} v(xhit.xb15.d)={vdd} v(xhit.xb15.db)=0
-.ic v(xmiss.xb0.d)={vdd} v(xmiss.xb0.db)=0 v(xmiss.xb1.d)={vdd} v(xmiss.xb1.db)=0 v(xmiss.xb2.d)=0 v(xmiss.xb2.db)={vdd} v(xmiss.xb3.d)=0 v(xmiss.xb3.db)={vdd}
-+ v(xmiss.xb4.d)=0 v(xmiss.xb4.db)={vdd} v(xmiss.xb5.d)=0 v(xmiss.xb5.db)={vdd} v(xmiss.xb6.d)={vdd} v(xmiss.xb6.db)=0 v(xmiss.xb7.d)={vdd} v(xmiss.xb7.db)=0
-+ v(xmiss.xb8.d)={vdd} v(xmiss.xb8.db)=0 v(xmiss.xb9.d)=0 v(xmiss.xb9.db)={vdd} v(xmiss.xb10.d)={vdd} v(xmiss.xb10.db)=0 v(xmiss.xb11.d)=0 v(xmiss.xb11.db)={vdd}
-+ v(xmiss.xb12.d)=0 v(xmiss.xb12.db)={vdd} v(xmiss.xb13.d)={vdd} v(xmiss.xb13.db)=0 v(xmiss.xb14.d)=0 v(xmiss.xb14.db)={vdd} v(xmiss.xb15.d)=0 v(xmiss.xb15.db)={vdd}
+* Nets inside a word carry their extracted names (xb0_d, xctrl_evl), because
+* signoff renames probes only below an instance of a listed cell, and cam_word
+* sits inside the pair. The same names hold when cam_pair itself is listed.
+.ic v(xpair.x0.xb0_d)={vdd} v(xpair.x0.xb0_db)=0 v(xpair.x0.xb1_d)={vdd} v(xpair.x0.xb1_db)=0 v(xpair.x0.xb2_d)=0 v(xpair.x0.xb2_db)={vdd} v(xpair.x0.xb3_d)=0 v(xpair.x0.xb3_db)={vdd}
++ v(xpair.x0.xb4_d)=0 v(xpair.x0.xb4_db)={vdd} v(xpair.x0.xb5_d)=0 v(xpair.x0.xb5_db)={vdd} v(xpair.x0.xb6_d)={vdd} v(xpair.x0.xb6_db)=0 v(xpair.x0.xb7_d)={vdd} v(xpair.x0.xb7_db)=0
++ v(xpair.x0.xb8_d)={vdd} v(xpair.x0.xb8_db)=0 v(xpair.x0.xb9_d)=0 v(xpair.x0.xb9_db)={vdd} v(xpair.x0.xb10_d)={vdd} v(xpair.x0.xb10_db)=0 v(xpair.x0.xb11_d)=0 v(xpair.x0.xb11_db)={vdd}
++ v(xpair.x0.xb12_d)=0 v(xpair.x0.xb12_db)={vdd} v(xpair.x0.xb13_d)={vdd} v(xpair.x0.xb13_db)=0 v(xpair.x0.xb14_d)=0 v(xpair.x0.xb14_db)={vdd} v(xpair.x0.xb15_d)={vdd} v(xpair.x0.xb15_db)=0
+.ic v(xpair.x1.xb0_d)={vdd} v(xpair.x1.xb0_db)=0 v(xpair.x1.xb1_d)={vdd} v(xpair.x1.xb1_db)=0 v(xpair.x1.xb2_d)=0 v(xpair.x1.xb2_db)={vdd} v(xpair.x1.xb3_d)=0 v(xpair.x1.xb3_db)={vdd}
++ v(xpair.x1.xb4_d)=0 v(xpair.x1.xb4_db)={vdd} v(xpair.x1.xb5_d)=0 v(xpair.x1.xb5_db)={vdd} v(xpair.x1.xb6_d)={vdd} v(xpair.x1.xb6_db)=0 v(xpair.x1.xb7_d)={vdd} v(xpair.x1.xb7_db)=0
++ v(xpair.x1.xb8_d)={vdd} v(xpair.x1.xb8_db)=0 v(xpair.x1.xb9_d)=0 v(xpair.x1.xb9_db)={vdd} v(xpair.x1.xb10_d)={vdd} v(xpair.x1.xb10_db)=0 v(xpair.x1.xb11_d)=0 v(xpair.x1.xb11_db)={vdd}
++ v(xpair.x1.xb12_d)=0 v(xpair.x1.xb12_db)={vdd} v(xpair.x1.xb13_d)={vdd} v(xpair.x1.xb13_db)=0 v(xpair.x1.xb14_d)=0 v(xpair.x1.xb14_db)={vdd} v(xpair.x1.xb15_d)=0 v(xpair.x1.xb15_db)={vdd}
 
 .tran 5p 7.5n
-.save v(clk) v(lck) v(xhit.ml) v(xhit.m2) v(xmiss.ml) v(xmiss.m2) v(xmiss.xctrl.evl)
-+ v(match_hit) v(match_miss)
+.save v(clk) v(lck) v(xpair.x0.ml) v(xpair.x0.m2) v(xpair.x1.ml) v(xpair.x1.m2) v(xpair.x1.xctrl_evl)
++ v(xpair.x0.xsense_lckb) v(xpair.x1.xsense_lckb) v(match_hit) v(match_miss)
 
 * clock and latch close
-.meas tran t_clk   when v(clk)='0.5*vdd' rise=1 from=2.3n to=2.8n
-.meas tran t_close when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
+* Each latch closes when its own LCKB has risen, after LCK has fallen.
+.meas tran t_clk       when v(clk)='0.5*vdd' rise=1 from=2.3n to=2.8n
+.meas tran t_close     when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
+.meas tran t_hit_lckb  when v(xpair.x0.xsense_lckb)='0.5*vdd' rise=1 from=4.9n to=5.6n
+.meas tran t_miss_lckb when v(xpair.x1.xsense_lckb)='0.5*vdd' rise=1 from=4.9n to=5.6n
+.meas tran lckb_after_lck_ns param='(max(t_hit_lckb, t_miss_lckb) - t_close)*1e9'
 
 * match delay, CLK rising at the pin to the later of the hit ML and the miss M2 at VDD/2
-.meas tran t_ml   when v(xhit.ml)='0.5*vdd' fall=1 from=2.5n to=5n
-.meas tran t_m2   when v(xmiss.m2)='0.5*vdd' fall=1 from=2.5n to=5n
+.meas tran t_ml   when v(xpair.x0.ml)='0.5*vdd' fall=1 from=2.5n to=5n
+.meas tran t_m2   when v(xpair.x1.m2)='0.5*vdd' fall=1 from=2.5n to=5n
 .meas tran match_delay_ns param='(max(t_ml, t_m2) - t_clk)*1e9'
 .meas tran ml_delay_ns    param='(t_ml - t_clk)*1e9'
 .meas tran m2_delay_ns    param='(t_m2 - t_clk)*1e9'
@@ -110,30 +113,31 @@ CMM MATCH_MISS VSS 5f
 .meas tran t_match        when v(match_hit)='0.5*vdd' rise=1 from=2.5n to=5n
 .meas tran match_valid_ns param='(t_match - t_clk)*1e9'
 
-* held lines, from CLK rising until the latch closes
-* The window runs past the close and each line is lifted by VDD once LCK has
-* fallen, so the minimum ends at the close at every corner.
-.meas tran miss_ml_min min par('v(xmiss.ml) + (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
-.meas tran hit_m2_min  min par('v(xhit.m2)  + (time > 4.5e-9 && v(lck) < 0.5*vdd ? vdd : 0)') from=2.5n to=5.4n
+* held lines, from CLK rising until the word's own latch has closed
+* The window runs past the close and each line is lifted by VDD once its
+* word's LCKB has risen, so the minimum ends at that close at every corner.
+.meas tran miss_ml_min min par('v(xpair.x1.ml) + (time > 4.5e-9 && v(xpair.x1.xsense_lckb) > 0.5*vdd ? vdd : 0)') from=2.5n to=5.6n
+.meas tran hit_m2_min  min par('v(xpair.x0.m2) + (time > 4.5e-9 && v(xpair.x0.xsense_lckb) > 0.5*vdd ? vdd : 0)') from=2.5n to=5.6n
 .meas tran race_ml_min_frac param='miss_ml_min/vdd'
 .meas tran hold_min_frac    param='min(miss_ml_min, hit_m2_min)/vdd'
 
-* falling lines at latch close
-.meas tran hit_ml_close  find v(xhit.ml)  when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
-.meas tran miss_m2_close find v(xmiss.m2) when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
+* falling lines as LCK falls, the earlier end of the close
+.meas tran hit_ml_close  find v(xpair.x0.ml)  when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
+.meas tran miss_m2_close find v(xpair.x1.m2) when v(lck)='0.5*vdd' fall=1 from=4.9n to=5.4n
 * Magnitudes, so a line that undershoots VSS still reads as a level.
 .meas tran fall_max_frac param='max(abs(hit_ml_close), abs(miss_m2_close))/vdd'
 
 * miss M2 at 0.35 V for Vtn against EVL, times from CLK rising at the pin
-.meas tran t_m2_350mv when v(xmiss.m2)=0.35 fall=1 from=2.5n to=5n
-.meas tran t_evl      when v(xmiss.xctrl.evl)='0.5*vdd' rise=1 from=2.5n to=5n
+.meas tran t_m2_350mv when v(xpair.x1.m2)=0.35 fall=1 from=2.5n to=5n
+.meas tran t_evl      when v(xpair.x1.xctrl_evl)='0.5*vdd' rise=1 from=2.5n to=5n
 .meas tran miss_m2_350mv_ns param='(t_m2_350mv - t_clk)*1e9'
 .meas tran miss_evl_rise_ns param='(t_evl - t_clk)*1e9'
 .meas tran evl_after_m2_ns  param='(t_evl - t_m2_350mv)*1e9'
 
 * latch close against the hit ML rising in precharge
-.meas tran t_ml_rise when v(xhit.ml)='0.5*vdd' rise=1 from=4.9n to=7.5n
+.meas tran t_ml_rise when v(xpair.x0.ml)='0.5*vdd' rise=1 from=4.9n to=7.5n
 .meas tran close_to_ml_rise_ns param='(t_ml_rise - t_close)*1e9'
+.meas tran lckb_to_ml_rise_ns  param='(t_ml_rise - t_hit_lckb)*1e9'
 
 * MATCH at 2.2 ns after CLK rises and just before the next rise, read as bits
 .meas tran hit_match_early  find v(match_hit)  at=4.7n

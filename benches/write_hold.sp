@@ -5,6 +5,7 @@ abecam back-to-back writes with inputs switching at CLK falling
 
 .include column_rig.sp
 .include ../cells/cam_word.sp
+.include ../cells/cam_pair.sp
 
 .param vdd=1.2
 .option method=gear reltol=1e-4
@@ -72,28 +73,26 @@ XRIG VDD VSS CLK
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
 + column_rig
 
-* word A at address 0 holds 5A3C, word B at address 1 holds A5C3
-XA BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0
+* pair: word A at address 0 in X0 holds 5A3C, word B at address 1 in X1 holds A5C3
+XPAIR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ PRE LCK MATCH_A VDD VSS cam_word
-XB BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL1
-+ SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
-+ SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ PRE LCK MATCH_B VDD VSS cam_word
++ PRE LCK MATCH_A MATCH_B VDD VSS cam_pair
 CMA MATCH_A VSS 5f              $ output routing and a flip-flop input
 CMB MATCH_B VSS 5f
 
-.ic v(xa.xb0.d)=0 v(xa.xb0.db)={vdd} v(xa.xb1.d)=0 v(xa.xb1.db)={vdd} v(xa.xb2.d)={vdd} v(xa.xb2.db)=0 v(xa.xb3.d)={vdd} v(xa.xb3.db)=0
-+ v(xa.xb4.d)={vdd} v(xa.xb4.db)=0 v(xa.xb5.d)={vdd} v(xa.xb5.db)=0 v(xa.xb6.d)=0 v(xa.xb6.db)={vdd} v(xa.xb7.d)=0 v(xa.xb7.db)={vdd}
-+ v(xa.xb8.d)=0 v(xa.xb8.db)={vdd} v(xa.xb9.d)={vdd} v(xa.xb9.db)=0 v(xa.xb10.d)=0 v(xa.xb10.db)={vdd} v(xa.xb11.d)={vdd} v(xa.xb11.db)=0
-+ v(xa.xb12.d)={vdd} v(xa.xb12.db)=0 v(xa.xb13.d)=0 v(xa.xb13.db)={vdd} v(xa.xb14.d)={vdd} v(xa.xb14.db)=0 v(xa.xb15.d)=0 v(xa.xb15.db)={vdd}
-.ic v(xb.xb0.d)={vdd} v(xb.xb0.db)=0 v(xb.xb1.d)={vdd} v(xb.xb1.db)=0 v(xb.xb2.d)=0 v(xb.xb2.db)={vdd} v(xb.xb3.d)=0 v(xb.xb3.db)={vdd}
-+ v(xb.xb4.d)=0 v(xb.xb4.db)={vdd} v(xb.xb5.d)=0 v(xb.xb5.db)={vdd} v(xb.xb6.d)={vdd} v(xb.xb6.db)=0 v(xb.xb7.d)={vdd} v(xb.xb7.db)=0
-+ v(xb.xb8.d)={vdd} v(xb.xb8.db)=0 v(xb.xb9.d)=0 v(xb.xb9.db)={vdd} v(xb.xb10.d)={vdd} v(xb.xb10.db)=0 v(xb.xb11.d)=0 v(xb.xb11.db)={vdd}
-+ v(xb.xb12.d)=0 v(xb.xb12.db)={vdd} v(xb.xb13.d)={vdd} v(xb.xb13.db)=0 v(xb.xb14.d)=0 v(xb.xb14.db)={vdd} v(xb.xb15.d)={vdd} v(xb.xb15.db)=0
+* Nets inside a word carry their extracted names (xb0_d), because
+* signoff renames probes only below an instance of a listed cell, and cam_word
+* sits inside the pair. The same names hold when cam_pair itself is listed.
+.ic v(xpair.x0.xb0_d)=0 v(xpair.x0.xb0_db)={vdd} v(xpair.x0.xb1_d)=0 v(xpair.x0.xb1_db)={vdd} v(xpair.x0.xb2_d)={vdd} v(xpair.x0.xb2_db)=0 v(xpair.x0.xb3_d)={vdd} v(xpair.x0.xb3_db)=0
++ v(xpair.x0.xb4_d)={vdd} v(xpair.x0.xb4_db)=0 v(xpair.x0.xb5_d)={vdd} v(xpair.x0.xb5_db)=0 v(xpair.x0.xb6_d)=0 v(xpair.x0.xb6_db)={vdd} v(xpair.x0.xb7_d)=0 v(xpair.x0.xb7_db)={vdd}
++ v(xpair.x0.xb8_d)=0 v(xpair.x0.xb8_db)={vdd} v(xpair.x0.xb9_d)={vdd} v(xpair.x0.xb9_db)=0 v(xpair.x0.xb10_d)=0 v(xpair.x0.xb10_db)={vdd} v(xpair.x0.xb11_d)={vdd} v(xpair.x0.xb11_db)=0
++ v(xpair.x0.xb12_d)={vdd} v(xpair.x0.xb12_db)=0 v(xpair.x0.xb13_d)=0 v(xpair.x0.xb13_db)={vdd} v(xpair.x0.xb14_d)={vdd} v(xpair.x0.xb14_db)=0 v(xpair.x0.xb15_d)=0 v(xpair.x0.xb15_db)={vdd}
+.ic v(xpair.x1.xb0_d)={vdd} v(xpair.x1.xb0_db)=0 v(xpair.x1.xb1_d)={vdd} v(xpair.x1.xb1_db)=0 v(xpair.x1.xb2_d)=0 v(xpair.x1.xb2_db)={vdd} v(xpair.x1.xb3_d)=0 v(xpair.x1.xb3_db)={vdd}
++ v(xpair.x1.xb4_d)=0 v(xpair.x1.xb4_db)={vdd} v(xpair.x1.xb5_d)=0 v(xpair.x1.xb5_db)={vdd} v(xpair.x1.xb6_d)={vdd} v(xpair.x1.xb6_db)=0 v(xpair.x1.xb7_d)={vdd} v(xpair.x1.xb7_db)=0
++ v(xpair.x1.xb8_d)={vdd} v(xpair.x1.xb8_db)=0 v(xpair.x1.xb9_d)=0 v(xpair.x1.xb9_db)={vdd} v(xpair.x1.xb10_d)={vdd} v(xpair.x1.xb10_db)=0 v(xpair.x1.xb11_d)=0 v(xpair.x1.xb11_db)={vdd}
++ v(xpair.x1.xb12_d)=0 v(xpair.x1.xb12_db)={vdd} v(xpair.x1.xb13_d)={vdd} v(xpair.x1.xb13_db)=0 v(xpair.x1.xb14_d)=0 v(xpair.x1.xb14_db)={vdd} v(xpair.x1.xb15_d)={vdd} v(xpair.x1.xb15_db)=0
 
 * Steps of up to 20 ps keep the run short; edge times move by less than 10 ps.
 .tran 20p 17.5n
@@ -117,56 +116,56 @@ CMB MATCH_B VSS 5f
 .meas tran wl1_early_max_frac max par('v(wl1)/vdd') from=4.9n to=7.4n
 
 * word A while the inputs switch to word B, correct side positive
-.meas tran dip0  min par('v(xa.xb0.d)-v(xa.xb0.db)') from=4.9n to=7.4n
-.meas tran dip1  min par('v(xa.xb1.d)-v(xa.xb1.db)') from=4.9n to=7.4n
-.meas tran dip2  min par('v(xa.xb2.db)-v(xa.xb2.d)') from=4.9n to=7.4n
-.meas tran dip3  min par('v(xa.xb3.db)-v(xa.xb3.d)') from=4.9n to=7.4n
-.meas tran dip4  min par('v(xa.xb4.db)-v(xa.xb4.d)') from=4.9n to=7.4n
-.meas tran dip5  min par('v(xa.xb5.db)-v(xa.xb5.d)') from=4.9n to=7.4n
-.meas tran dip6  min par('v(xa.xb6.d)-v(xa.xb6.db)') from=4.9n to=7.4n
-.meas tran dip7  min par('v(xa.xb7.d)-v(xa.xb7.db)') from=4.9n to=7.4n
-.meas tran dip8  min par('v(xa.xb8.d)-v(xa.xb8.db)') from=4.9n to=7.4n
-.meas tran dip9  min par('v(xa.xb9.db)-v(xa.xb9.d)') from=4.9n to=7.4n
-.meas tran dip10 min par('v(xa.xb10.d)-v(xa.xb10.db)') from=4.9n to=7.4n
-.meas tran dip11 min par('v(xa.xb11.db)-v(xa.xb11.d)') from=4.9n to=7.4n
-.meas tran dip12 min par('v(xa.xb12.db)-v(xa.xb12.d)') from=4.9n to=7.4n
-.meas tran dip13 min par('v(xa.xb13.d)-v(xa.xb13.db)') from=4.9n to=7.4n
-.meas tran dip14 min par('v(xa.xb14.db)-v(xa.xb14.d)') from=4.9n to=7.4n
-.meas tran dip15 min par('v(xa.xb15.d)-v(xa.xb15.db)') from=4.9n to=7.4n
+.meas tran dip0  min par('v(xpair.x0.xb0_d)-v(xpair.x0.xb0_db)') from=4.9n to=7.4n
+.meas tran dip1  min par('v(xpair.x0.xb1_d)-v(xpair.x0.xb1_db)') from=4.9n to=7.4n
+.meas tran dip2  min par('v(xpair.x0.xb2_db)-v(xpair.x0.xb2_d)') from=4.9n to=7.4n
+.meas tran dip3  min par('v(xpair.x0.xb3_db)-v(xpair.x0.xb3_d)') from=4.9n to=7.4n
+.meas tran dip4  min par('v(xpair.x0.xb4_db)-v(xpair.x0.xb4_d)') from=4.9n to=7.4n
+.meas tran dip5  min par('v(xpair.x0.xb5_db)-v(xpair.x0.xb5_d)') from=4.9n to=7.4n
+.meas tran dip6  min par('v(xpair.x0.xb6_d)-v(xpair.x0.xb6_db)') from=4.9n to=7.4n
+.meas tran dip7  min par('v(xpair.x0.xb7_d)-v(xpair.x0.xb7_db)') from=4.9n to=7.4n
+.meas tran dip8  min par('v(xpair.x0.xb8_d)-v(xpair.x0.xb8_db)') from=4.9n to=7.4n
+.meas tran dip9  min par('v(xpair.x0.xb9_db)-v(xpair.x0.xb9_d)') from=4.9n to=7.4n
+.meas tran dip10 min par('v(xpair.x0.xb10_d)-v(xpair.x0.xb10_db)') from=4.9n to=7.4n
+.meas tran dip11 min par('v(xpair.x0.xb11_db)-v(xpair.x0.xb11_d)') from=4.9n to=7.4n
+.meas tran dip12 min par('v(xpair.x0.xb12_db)-v(xpair.x0.xb12_d)') from=4.9n to=7.4n
+.meas tran dip13 min par('v(xpair.x0.xb13_d)-v(xpair.x0.xb13_db)') from=4.9n to=7.4n
+.meas tran dip14 min par('v(xpair.x0.xb14_db)-v(xpair.x0.xb14_d)') from=4.9n to=7.4n
+.meas tran dip15 min par('v(xpair.x0.xb15_d)-v(xpair.x0.xb15_db)') from=4.9n to=7.4n
 
 * both words before the search
-.meas tran a0  find par('v(xa.xb0.d)-v(xa.xb0.db)') at=12.4n
-.meas tran a1  find par('v(xa.xb1.d)-v(xa.xb1.db)') at=12.4n
-.meas tran a2  find par('v(xa.xb2.db)-v(xa.xb2.d)') at=12.4n
-.meas tran a3  find par('v(xa.xb3.db)-v(xa.xb3.d)') at=12.4n
-.meas tran a4  find par('v(xa.xb4.db)-v(xa.xb4.d)') at=12.4n
-.meas tran a5  find par('v(xa.xb5.db)-v(xa.xb5.d)') at=12.4n
-.meas tran a6  find par('v(xa.xb6.d)-v(xa.xb6.db)') at=12.4n
-.meas tran a7  find par('v(xa.xb7.d)-v(xa.xb7.db)') at=12.4n
-.meas tran a8  find par('v(xa.xb8.d)-v(xa.xb8.db)') at=12.4n
-.meas tran a9  find par('v(xa.xb9.db)-v(xa.xb9.d)') at=12.4n
-.meas tran a10 find par('v(xa.xb10.d)-v(xa.xb10.db)') at=12.4n
-.meas tran a11 find par('v(xa.xb11.db)-v(xa.xb11.d)') at=12.4n
-.meas tran a12 find par('v(xa.xb12.db)-v(xa.xb12.d)') at=12.4n
-.meas tran a13 find par('v(xa.xb13.d)-v(xa.xb13.db)') at=12.4n
-.meas tran a14 find par('v(xa.xb14.db)-v(xa.xb14.d)') at=12.4n
-.meas tran a15 find par('v(xa.xb15.d)-v(xa.xb15.db)') at=12.4n
-.meas tran b0  find par('v(xb.xb0.db)-v(xb.xb0.d)') at=12.4n
-.meas tran b1  find par('v(xb.xb1.db)-v(xb.xb1.d)') at=12.4n
-.meas tran b2  find par('v(xb.xb2.d)-v(xb.xb2.db)') at=12.4n
-.meas tran b3  find par('v(xb.xb3.d)-v(xb.xb3.db)') at=12.4n
-.meas tran b4  find par('v(xb.xb4.d)-v(xb.xb4.db)') at=12.4n
-.meas tran b5  find par('v(xb.xb5.d)-v(xb.xb5.db)') at=12.4n
-.meas tran b6  find par('v(xb.xb6.db)-v(xb.xb6.d)') at=12.4n
-.meas tran b7  find par('v(xb.xb7.db)-v(xb.xb7.d)') at=12.4n
-.meas tran b8  find par('v(xb.xb8.db)-v(xb.xb8.d)') at=12.4n
-.meas tran b9  find par('v(xb.xb9.d)-v(xb.xb9.db)') at=12.4n
-.meas tran b10 find par('v(xb.xb10.db)-v(xb.xb10.d)') at=12.4n
-.meas tran b11 find par('v(xb.xb11.d)-v(xb.xb11.db)') at=12.4n
-.meas tran b12 find par('v(xb.xb12.d)-v(xb.xb12.db)') at=12.4n
-.meas tran b13 find par('v(xb.xb13.db)-v(xb.xb13.d)') at=12.4n
-.meas tran b14 find par('v(xb.xb14.d)-v(xb.xb14.db)') at=12.4n
-.meas tran b15 find par('v(xb.xb15.db)-v(xb.xb15.d)') at=12.4n
+.meas tran a0  find par('v(xpair.x0.xb0_d)-v(xpair.x0.xb0_db)') at=12.4n
+.meas tran a1  find par('v(xpair.x0.xb1_d)-v(xpair.x0.xb1_db)') at=12.4n
+.meas tran a2  find par('v(xpair.x0.xb2_db)-v(xpair.x0.xb2_d)') at=12.4n
+.meas tran a3  find par('v(xpair.x0.xb3_db)-v(xpair.x0.xb3_d)') at=12.4n
+.meas tran a4  find par('v(xpair.x0.xb4_db)-v(xpair.x0.xb4_d)') at=12.4n
+.meas tran a5  find par('v(xpair.x0.xb5_db)-v(xpair.x0.xb5_d)') at=12.4n
+.meas tran a6  find par('v(xpair.x0.xb6_d)-v(xpair.x0.xb6_db)') at=12.4n
+.meas tran a7  find par('v(xpair.x0.xb7_d)-v(xpair.x0.xb7_db)') at=12.4n
+.meas tran a8  find par('v(xpair.x0.xb8_d)-v(xpair.x0.xb8_db)') at=12.4n
+.meas tran a9  find par('v(xpair.x0.xb9_db)-v(xpair.x0.xb9_d)') at=12.4n
+.meas tran a10 find par('v(xpair.x0.xb10_d)-v(xpair.x0.xb10_db)') at=12.4n
+.meas tran a11 find par('v(xpair.x0.xb11_db)-v(xpair.x0.xb11_d)') at=12.4n
+.meas tran a12 find par('v(xpair.x0.xb12_db)-v(xpair.x0.xb12_d)') at=12.4n
+.meas tran a13 find par('v(xpair.x0.xb13_d)-v(xpair.x0.xb13_db)') at=12.4n
+.meas tran a14 find par('v(xpair.x0.xb14_db)-v(xpair.x0.xb14_d)') at=12.4n
+.meas tran a15 find par('v(xpair.x0.xb15_d)-v(xpair.x0.xb15_db)') at=12.4n
+.meas tran b0  find par('v(xpair.x1.xb0_db)-v(xpair.x1.xb0_d)') at=12.4n
+.meas tran b1  find par('v(xpair.x1.xb1_db)-v(xpair.x1.xb1_d)') at=12.4n
+.meas tran b2  find par('v(xpair.x1.xb2_d)-v(xpair.x1.xb2_db)') at=12.4n
+.meas tran b3  find par('v(xpair.x1.xb3_d)-v(xpair.x1.xb3_db)') at=12.4n
+.meas tran b4  find par('v(xpair.x1.xb4_d)-v(xpair.x1.xb4_db)') at=12.4n
+.meas tran b5  find par('v(xpair.x1.xb5_d)-v(xpair.x1.xb5_db)') at=12.4n
+.meas tran b6  find par('v(xpair.x1.xb6_db)-v(xpair.x1.xb6_d)') at=12.4n
+.meas tran b7  find par('v(xpair.x1.xb7_db)-v(xpair.x1.xb7_d)') at=12.4n
+.meas tran b8  find par('v(xpair.x1.xb8_db)-v(xpair.x1.xb8_d)') at=12.4n
+.meas tran b9  find par('v(xpair.x1.xb9_d)-v(xpair.x1.xb9_db)') at=12.4n
+.meas tran b10 find par('v(xpair.x1.xb10_db)-v(xpair.x1.xb10_d)') at=12.4n
+.meas tran b11 find par('v(xpair.x1.xb11_d)-v(xpair.x1.xb11_db)') at=12.4n
+.meas tran b12 find par('v(xpair.x1.xb12_d)-v(xpair.x1.xb12_db)') at=12.4n
+.meas tran b13 find par('v(xpair.x1.xb13_db)-v(xpair.x1.xb13_d)') at=12.4n
+.meas tran b14 find par('v(xpair.x1.xb14_d)-v(xpair.x1.xb14_db)') at=12.4n
+.meas tran b15 find par('v(xpair.x1.xb15_db)-v(xpair.x1.xb15_d)') at=12.4n
 
 * search: MATCH 2.2 ns after CLK rises and just before the next rise
 .meas tran match_a_early find par('v(match_a)/vdd') at=14.7n

@@ -5,6 +5,7 @@ abecam write then search, critical words with the real drivers
 
 .include column_rig.sp
 .include ../cells/cam_word.sp
+.include ../cells/cam_pair.sp
 
 .param vdd=1.2
 .option method=gear reltol=1e-4
@@ -68,28 +69,27 @@ XRIG VDD VSS CLK
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
 + column_rig
 
-* address 0 holds 5A3C before the write; 25C3 at address 1 misses at the far end of M2
-XHIT BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0
+* pair: address 0 in X0 holds 5A3C before the write; 25C3 at address 1 in X1
+* misses at the far end of M2
+XPAIR BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL0 WL1
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ PRE LCK MATCH_HIT VDD VSS cam_word
-XMISS BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15 WL1
-+ SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
-+ SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ PRE LCK MATCH_MISS VDD VSS cam_word
++ PRE LCK MATCH_HIT MATCH_MISS VDD VSS cam_pair
 CMH MATCH_HIT VSS 5f            $ output routing and a flip-flop input
 CMM MATCH_MISS VSS 5f
 
-.ic v(xhit.xb0.d)=0 v(xhit.xb0.db)={vdd} v(xhit.xb1.d)=0 v(xhit.xb1.db)={vdd} v(xhit.xb2.d)={vdd} v(xhit.xb2.db)=0 v(xhit.xb3.d)={vdd} v(xhit.xb3.db)=0
-+ v(xhit.xb4.d)={vdd} v(xhit.xb4.db)=0 v(xhit.xb5.d)={vdd} v(xhit.xb5.db)=0 v(xhit.xb6.d)=0 v(xhit.xb6.db)={vdd} v(xhit.xb7.d)=0 v(xhit.xb7.db)={vdd}
-+ v(xhit.xb8.d)=0 v(xhit.xb8.db)={vdd} v(xhit.xb9.d)={vdd} v(xhit.xb9.db)=0 v(xhit.xb10.d)=0 v(xhit.xb10.db)={vdd} v(xhit.xb11.d)={vdd} v(xhit.xb11.db)=0
-+ v(xhit.xb12.d)={vdd} v(xhit.xb12.db)=0 v(xhit.xb13.d)=0 v(xhit.xb13.db)={vdd} v(xhit.xb14.d)={vdd} v(xhit.xb14.db)=0 v(xhit.xb15.d)=0 v(xhit.xb15.db)={vdd}
-.ic v(xmiss.xb0.d)={vdd} v(xmiss.xb0.db)=0 v(xmiss.xb1.d)={vdd} v(xmiss.xb1.db)=0 v(xmiss.xb2.d)=0 v(xmiss.xb2.db)={vdd} v(xmiss.xb3.d)=0 v(xmiss.xb3.db)={vdd}
-+ v(xmiss.xb4.d)=0 v(xmiss.xb4.db)={vdd} v(xmiss.xb5.d)=0 v(xmiss.xb5.db)={vdd} v(xmiss.xb6.d)={vdd} v(xmiss.xb6.db)=0 v(xmiss.xb7.d)={vdd} v(xmiss.xb7.db)=0
-+ v(xmiss.xb8.d)={vdd} v(xmiss.xb8.db)=0 v(xmiss.xb9.d)=0 v(xmiss.xb9.db)={vdd} v(xmiss.xb10.d)={vdd} v(xmiss.xb10.db)=0 v(xmiss.xb11.d)=0 v(xmiss.xb11.db)={vdd}
-+ v(xmiss.xb12.d)=0 v(xmiss.xb12.db)={vdd} v(xmiss.xb13.d)={vdd} v(xmiss.xb13.db)=0 v(xmiss.xb14.d)=0 v(xmiss.xb14.db)={vdd} v(xmiss.xb15.d)=0 v(xmiss.xb15.db)={vdd}
+* Nets inside a word carry their extracted names (xb0_d), because
+* signoff renames probes only below an instance of a listed cell, and cam_word
+* sits inside the pair. The same names hold when cam_pair itself is listed.
+.ic v(xpair.x0.xb0_d)=0 v(xpair.x0.xb0_db)={vdd} v(xpair.x0.xb1_d)=0 v(xpair.x0.xb1_db)={vdd} v(xpair.x0.xb2_d)={vdd} v(xpair.x0.xb2_db)=0 v(xpair.x0.xb3_d)={vdd} v(xpair.x0.xb3_db)=0
++ v(xpair.x0.xb4_d)={vdd} v(xpair.x0.xb4_db)=0 v(xpair.x0.xb5_d)={vdd} v(xpair.x0.xb5_db)=0 v(xpair.x0.xb6_d)=0 v(xpair.x0.xb6_db)={vdd} v(xpair.x0.xb7_d)=0 v(xpair.x0.xb7_db)={vdd}
++ v(xpair.x0.xb8_d)=0 v(xpair.x0.xb8_db)={vdd} v(xpair.x0.xb9_d)={vdd} v(xpair.x0.xb9_db)=0 v(xpair.x0.xb10_d)=0 v(xpair.x0.xb10_db)={vdd} v(xpair.x0.xb11_d)={vdd} v(xpair.x0.xb11_db)=0
++ v(xpair.x0.xb12_d)={vdd} v(xpair.x0.xb12_db)=0 v(xpair.x0.xb13_d)=0 v(xpair.x0.xb13_db)={vdd} v(xpair.x0.xb14_d)={vdd} v(xpair.x0.xb14_db)=0 v(xpair.x0.xb15_d)=0 v(xpair.x0.xb15_db)={vdd}
+.ic v(xpair.x1.xb0_d)={vdd} v(xpair.x1.xb0_db)=0 v(xpair.x1.xb1_d)={vdd} v(xpair.x1.xb1_db)=0 v(xpair.x1.xb2_d)=0 v(xpair.x1.xb2_db)={vdd} v(xpair.x1.xb3_d)=0 v(xpair.x1.xb3_db)={vdd}
++ v(xpair.x1.xb4_d)=0 v(xpair.x1.xb4_db)={vdd} v(xpair.x1.xb5_d)=0 v(xpair.x1.xb5_db)={vdd} v(xpair.x1.xb6_d)={vdd} v(xpair.x1.xb6_db)=0 v(xpair.x1.xb7_d)={vdd} v(xpair.x1.xb7_db)=0
++ v(xpair.x1.xb8_d)={vdd} v(xpair.x1.xb8_db)=0 v(xpair.x1.xb9_d)=0 v(xpair.x1.xb9_db)={vdd} v(xpair.x1.xb10_d)={vdd} v(xpair.x1.xb10_db)=0 v(xpair.x1.xb11_d)=0 v(xpair.x1.xb11_db)={vdd}
++ v(xpair.x1.xb12_d)=0 v(xpair.x1.xb12_db)={vdd} v(xpair.x1.xb13_d)={vdd} v(xpair.x1.xb13_db)=0 v(xpair.x1.xb14_d)=0 v(xpair.x1.xb14_db)={vdd} v(xpair.x1.xb15_d)=0 v(xpair.x1.xb15_db)={vdd}
 
 .tran 10p 12.5n
 .save v(clk) v(lck) v(wl0) v(wl1) v(match_hit) v(match_miss)
@@ -103,74 +103,74 @@ CMM MATCH_MISS VSS 5f
 .meas tran wl1_max_frac max par('v(wl1)/vdd') from=0 to=12.5n
 
 * written cells flip, D crossing DB
-.meas tran flip0  when par('v(xhit.xb0.d)-v(xhit.xb0.db)')=0 cross=1 from=2.5n to=7.5n
-.meas tran flip1  when par('v(xhit.xb1.d)-v(xhit.xb1.db)')=0 cross=1 from=2.5n to=7.5n
-.meas tran flip2  when par('v(xhit.xb2.db)-v(xhit.xb2.d)')=0 cross=1 from=2.5n to=7.5n
-.meas tran flip3  when par('v(xhit.xb3.db)-v(xhit.xb3.d)')=0 cross=1 from=2.5n to=7.5n
-.meas tran flip4  when par('v(xhit.xb4.db)-v(xhit.xb4.d)')=0 cross=1 from=2.5n to=7.5n
-.meas tran flip5  when par('v(xhit.xb5.db)-v(xhit.xb5.d)')=0 cross=1 from=2.5n to=7.5n
-.meas tran flip6  when par('v(xhit.xb6.d)-v(xhit.xb6.db)')=0 cross=1 from=2.5n to=7.5n
-.meas tran flip7  when par('v(xhit.xb7.d)-v(xhit.xb7.db)')=0 cross=1 from=2.5n to=7.5n
-.meas tran flip8  when par('v(xhit.xb8.d)-v(xhit.xb8.db)')=0 cross=1 from=2.5n to=7.5n
-.meas tran flip9  when par('v(xhit.xb9.db)-v(xhit.xb9.d)')=0 cross=1 from=2.5n to=7.5n
-.meas tran flip10 when par('v(xhit.xb10.d)-v(xhit.xb10.db)')=0 cross=1 from=2.5n to=7.5n
-.meas tran flip11 when par('v(xhit.xb11.db)-v(xhit.xb11.d)')=0 cross=1 from=2.5n to=7.5n
-.meas tran flip12 when par('v(xhit.xb12.db)-v(xhit.xb12.d)')=0 cross=1 from=2.5n to=7.5n
-.meas tran flip13 when par('v(xhit.xb13.d)-v(xhit.xb13.db)')=0 cross=1 from=2.5n to=7.5n
-.meas tran flip14 when par('v(xhit.xb14.db)-v(xhit.xb14.d)')=0 cross=1 from=2.5n to=7.5n
-.meas tran flip15 when par('v(xhit.xb15.d)-v(xhit.xb15.db)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip0  when par('v(xpair.x0.xb0_d)-v(xpair.x0.xb0_db)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip1  when par('v(xpair.x0.xb1_d)-v(xpair.x0.xb1_db)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip2  when par('v(xpair.x0.xb2_db)-v(xpair.x0.xb2_d)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip3  when par('v(xpair.x0.xb3_db)-v(xpair.x0.xb3_d)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip4  when par('v(xpair.x0.xb4_db)-v(xpair.x0.xb4_d)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip5  when par('v(xpair.x0.xb5_db)-v(xpair.x0.xb5_d)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip6  when par('v(xpair.x0.xb6_d)-v(xpair.x0.xb6_db)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip7  when par('v(xpair.x0.xb7_d)-v(xpair.x0.xb7_db)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip8  when par('v(xpair.x0.xb8_d)-v(xpair.x0.xb8_db)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip9  when par('v(xpair.x0.xb9_db)-v(xpair.x0.xb9_d)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip10 when par('v(xpair.x0.xb10_d)-v(xpair.x0.xb10_db)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip11 when par('v(xpair.x0.xb11_db)-v(xpair.x0.xb11_d)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip12 when par('v(xpair.x0.xb12_db)-v(xpair.x0.xb12_d)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip13 when par('v(xpair.x0.xb13_d)-v(xpair.x0.xb13_db)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip14 when par('v(xpair.x0.xb14_db)-v(xpair.x0.xb14_d)')=0 cross=1 from=2.5n to=7.5n
+.meas tran flip15 when par('v(xpair.x0.xb15_d)-v(xpair.x0.xb15_db)')=0 cross=1 from=2.5n to=7.5n
 
 * written cells as the word line closes, correct side positive
-.meas tran close0  find par('v(xhit.xb0.d)-v(xhit.xb0.db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
-.meas tran close1  find par('v(xhit.xb1.d)-v(xhit.xb1.db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
-.meas tran close2  find par('v(xhit.xb2.db)-v(xhit.xb2.d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
-.meas tran close3  find par('v(xhit.xb3.db)-v(xhit.xb3.d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
-.meas tran close4  find par('v(xhit.xb4.db)-v(xhit.xb4.d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
-.meas tran close5  find par('v(xhit.xb5.db)-v(xhit.xb5.d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
-.meas tran close6  find par('v(xhit.xb6.d)-v(xhit.xb6.db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
-.meas tran close7  find par('v(xhit.xb7.d)-v(xhit.xb7.db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
-.meas tran close8  find par('v(xhit.xb8.d)-v(xhit.xb8.db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
-.meas tran close9  find par('v(xhit.xb9.db)-v(xhit.xb9.d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
-.meas tran close10 find par('v(xhit.xb10.d)-v(xhit.xb10.db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
-.meas tran close11 find par('v(xhit.xb11.db)-v(xhit.xb11.d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
-.meas tran close12 find par('v(xhit.xb12.db)-v(xhit.xb12.d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
-.meas tran close13 find par('v(xhit.xb13.d)-v(xhit.xb13.db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
-.meas tran close14 find par('v(xhit.xb14.db)-v(xhit.xb14.d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
-.meas tran close15 find par('v(xhit.xb15.d)-v(xhit.xb15.db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close0  find par('v(xpair.x0.xb0_d)-v(xpair.x0.xb0_db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close1  find par('v(xpair.x0.xb1_d)-v(xpair.x0.xb1_db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close2  find par('v(xpair.x0.xb2_db)-v(xpair.x0.xb2_d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close3  find par('v(xpair.x0.xb3_db)-v(xpair.x0.xb3_d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close4  find par('v(xpair.x0.xb4_db)-v(xpair.x0.xb4_d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close5  find par('v(xpair.x0.xb5_db)-v(xpair.x0.xb5_d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close6  find par('v(xpair.x0.xb6_d)-v(xpair.x0.xb6_db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close7  find par('v(xpair.x0.xb7_d)-v(xpair.x0.xb7_db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close8  find par('v(xpair.x0.xb8_d)-v(xpair.x0.xb8_db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close9  find par('v(xpair.x0.xb9_db)-v(xpair.x0.xb9_d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close10 find par('v(xpair.x0.xb10_d)-v(xpair.x0.xb10_db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close11 find par('v(xpair.x0.xb11_db)-v(xpair.x0.xb11_d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close12 find par('v(xpair.x0.xb12_db)-v(xpair.x0.xb12_d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close13 find par('v(xpair.x0.xb13_d)-v(xpair.x0.xb13_db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close14 find par('v(xpair.x0.xb14_db)-v(xpair.x0.xb14_d)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
+.meas tran close15 find par('v(xpair.x0.xb15_d)-v(xpair.x0.xb15_db)') when v(wl0)='0.5*vdd' fall=1 from=2.5n to=7.5n
 
 * both words at the end of the write cycle
-.meas tran hit0  find par('v(xhit.xb0.d)-v(xhit.xb0.db)') at=4.95n
-.meas tran hit1  find par('v(xhit.xb1.d)-v(xhit.xb1.db)') at=4.95n
-.meas tran hit2  find par('v(xhit.xb2.db)-v(xhit.xb2.d)') at=4.95n
-.meas tran hit3  find par('v(xhit.xb3.db)-v(xhit.xb3.d)') at=4.95n
-.meas tran hit4  find par('v(xhit.xb4.db)-v(xhit.xb4.d)') at=4.95n
-.meas tran hit5  find par('v(xhit.xb5.db)-v(xhit.xb5.d)') at=4.95n
-.meas tran hit6  find par('v(xhit.xb6.d)-v(xhit.xb6.db)') at=4.95n
-.meas tran hit7  find par('v(xhit.xb7.d)-v(xhit.xb7.db)') at=4.95n
-.meas tran hit8  find par('v(xhit.xb8.d)-v(xhit.xb8.db)') at=4.95n
-.meas tran hit9  find par('v(xhit.xb9.db)-v(xhit.xb9.d)') at=4.95n
-.meas tran hit10 find par('v(xhit.xb10.d)-v(xhit.xb10.db)') at=4.95n
-.meas tran hit11 find par('v(xhit.xb11.db)-v(xhit.xb11.d)') at=4.95n
-.meas tran hit12 find par('v(xhit.xb12.db)-v(xhit.xb12.d)') at=4.95n
-.meas tran hit13 find par('v(xhit.xb13.d)-v(xhit.xb13.db)') at=4.95n
-.meas tran hit14 find par('v(xhit.xb14.db)-v(xhit.xb14.d)') at=4.95n
-.meas tran hit15 find par('v(xhit.xb15.d)-v(xhit.xb15.db)') at=4.95n
-.meas tran miss0  find par('v(xmiss.xb0.d)-v(xmiss.xb0.db)') at=4.95n
-.meas tran miss1  find par('v(xmiss.xb1.d)-v(xmiss.xb1.db)') at=4.95n
-.meas tran miss2  find par('v(xmiss.xb2.db)-v(xmiss.xb2.d)') at=4.95n
-.meas tran miss3  find par('v(xmiss.xb3.db)-v(xmiss.xb3.d)') at=4.95n
-.meas tran miss4  find par('v(xmiss.xb4.db)-v(xmiss.xb4.d)') at=4.95n
-.meas tran miss5  find par('v(xmiss.xb5.db)-v(xmiss.xb5.d)') at=4.95n
-.meas tran miss6  find par('v(xmiss.xb6.d)-v(xmiss.xb6.db)') at=4.95n
-.meas tran miss7  find par('v(xmiss.xb7.d)-v(xmiss.xb7.db)') at=4.95n
-.meas tran miss8  find par('v(xmiss.xb8.d)-v(xmiss.xb8.db)') at=4.95n
-.meas tran miss9  find par('v(xmiss.xb9.db)-v(xmiss.xb9.d)') at=4.95n
-.meas tran miss10 find par('v(xmiss.xb10.d)-v(xmiss.xb10.db)') at=4.95n
-.meas tran miss11 find par('v(xmiss.xb11.db)-v(xmiss.xb11.d)') at=4.95n
-.meas tran miss12 find par('v(xmiss.xb12.db)-v(xmiss.xb12.d)') at=4.95n
-.meas tran miss13 find par('v(xmiss.xb13.d)-v(xmiss.xb13.db)') at=4.95n
-.meas tran miss14 find par('v(xmiss.xb14.db)-v(xmiss.xb14.d)') at=4.95n
-.meas tran miss15 find par('v(xmiss.xb15.db)-v(xmiss.xb15.d)') at=4.95n
+.meas tran hit0  find par('v(xpair.x0.xb0_d)-v(xpair.x0.xb0_db)') at=4.95n
+.meas tran hit1  find par('v(xpair.x0.xb1_d)-v(xpair.x0.xb1_db)') at=4.95n
+.meas tran hit2  find par('v(xpair.x0.xb2_db)-v(xpair.x0.xb2_d)') at=4.95n
+.meas tran hit3  find par('v(xpair.x0.xb3_db)-v(xpair.x0.xb3_d)') at=4.95n
+.meas tran hit4  find par('v(xpair.x0.xb4_db)-v(xpair.x0.xb4_d)') at=4.95n
+.meas tran hit5  find par('v(xpair.x0.xb5_db)-v(xpair.x0.xb5_d)') at=4.95n
+.meas tran hit6  find par('v(xpair.x0.xb6_d)-v(xpair.x0.xb6_db)') at=4.95n
+.meas tran hit7  find par('v(xpair.x0.xb7_d)-v(xpair.x0.xb7_db)') at=4.95n
+.meas tran hit8  find par('v(xpair.x0.xb8_d)-v(xpair.x0.xb8_db)') at=4.95n
+.meas tran hit9  find par('v(xpair.x0.xb9_db)-v(xpair.x0.xb9_d)') at=4.95n
+.meas tran hit10 find par('v(xpair.x0.xb10_d)-v(xpair.x0.xb10_db)') at=4.95n
+.meas tran hit11 find par('v(xpair.x0.xb11_db)-v(xpair.x0.xb11_d)') at=4.95n
+.meas tran hit12 find par('v(xpair.x0.xb12_db)-v(xpair.x0.xb12_d)') at=4.95n
+.meas tran hit13 find par('v(xpair.x0.xb13_d)-v(xpair.x0.xb13_db)') at=4.95n
+.meas tran hit14 find par('v(xpair.x0.xb14_db)-v(xpair.x0.xb14_d)') at=4.95n
+.meas tran hit15 find par('v(xpair.x0.xb15_d)-v(xpair.x0.xb15_db)') at=4.95n
+.meas tran miss0  find par('v(xpair.x1.xb0_d)-v(xpair.x1.xb0_db)') at=4.95n
+.meas tran miss1  find par('v(xpair.x1.xb1_d)-v(xpair.x1.xb1_db)') at=4.95n
+.meas tran miss2  find par('v(xpair.x1.xb2_db)-v(xpair.x1.xb2_d)') at=4.95n
+.meas tran miss3  find par('v(xpair.x1.xb3_db)-v(xpair.x1.xb3_d)') at=4.95n
+.meas tran miss4  find par('v(xpair.x1.xb4_db)-v(xpair.x1.xb4_d)') at=4.95n
+.meas tran miss5  find par('v(xpair.x1.xb5_db)-v(xpair.x1.xb5_d)') at=4.95n
+.meas tran miss6  find par('v(xpair.x1.xb6_d)-v(xpair.x1.xb6_db)') at=4.95n
+.meas tran miss7  find par('v(xpair.x1.xb7_d)-v(xpair.x1.xb7_db)') at=4.95n
+.meas tran miss8  find par('v(xpair.x1.xb8_d)-v(xpair.x1.xb8_db)') at=4.95n
+.meas tran miss9  find par('v(xpair.x1.xb9_db)-v(xpair.x1.xb9_d)') at=4.95n
+.meas tran miss10 find par('v(xpair.x1.xb10_d)-v(xpair.x1.xb10_db)') at=4.95n
+.meas tran miss11 find par('v(xpair.x1.xb11_db)-v(xpair.x1.xb11_d)') at=4.95n
+.meas tran miss12 find par('v(xpair.x1.xb12_db)-v(xpair.x1.xb12_d)') at=4.95n
+.meas tran miss13 find par('v(xpair.x1.xb13_d)-v(xpair.x1.xb13_db)') at=4.95n
+.meas tran miss14 find par('v(xpair.x1.xb14_db)-v(xpair.x1.xb14_d)') at=4.95n
+.meas tran miss15 find par('v(xpair.x1.xb15_db)-v(xpair.x1.xb15_d)') at=4.95n
 
 * search: MATCH 2.2 ns after CLK rises and just before the next rise
 .meas tran hit_match_early find par('v(match_hit)/vdd') at=9.7n
