@@ -22,23 +22,23 @@ VSS VSS 0 0
 VCLK CLKSRC VSS PWL(0 0 2.5n 0 2.55n {vdd} 12.6n {vdd} 12.65n 0 15.1n 0 15.15n {vdd} 25.2n {vdd})
 RCLK CLKSRC CLK 50
 
-* key: 5A3C during the previous search, 25CB for the first evaluation, A5C3
+* key: 25C3 during the previous search, 25CB for the first evaluation, A5C3
 * for the second, each launched 1.25 ns after CLK falls
-XK0  KEY0  VSS pin v0=0 v1={vdd} v2={vdd} t1=1.25n t2=13.85n
-XK1  KEY1  VSS pin v0=0 v1={vdd} v2={vdd} t1=1.25n t2=13.85n
-XK2  KEY2  VSS pin v0={vdd} v1=0 v2=0 t1=1.25n t2=13.85n
-XK3  KEY3  VSS pin v0={vdd} v1={vdd} v2=0 t1=1.25n t2=13.85n
-XK4  KEY4  VSS pin v0={vdd} v1=0 v2=0 t1=1.25n t2=13.85n
-XK5  KEY5  VSS pin v0={vdd} v1=0 v2=0 t1=1.25n t2=13.85n
-XK6  KEY6  VSS pin v0=0 v1={vdd} v2={vdd} t1=1.25n t2=13.85n
-XK7  KEY7  VSS pin v0=0 v1={vdd} v2={vdd} t1=1.25n t2=13.85n
-XK8  KEY8  VSS pin v0=0 v1={vdd} v2={vdd} t1=1.25n t2=13.85n
-XK9  KEY9  VSS pin v0={vdd} v1=0 v2=0 t1=1.25n t2=13.85n
-XK10 KEY10 VSS pin v0=0 v1={vdd} v2={vdd} t1=1.25n t2=13.85n
-XK11 KEY11 VSS pin v0={vdd} v1=0 v2=0 t1=1.25n t2=13.85n
-XK12 KEY12 VSS pin v0={vdd} v1=0 v2=0 t1=1.25n t2=13.85n
-XK13 KEY13 VSS pin v0=0 v1={vdd} v2={vdd} t1=1.25n t2=13.85n
-XK14 KEY14 VSS pin v0={vdd} v1=0 v2=0 t1=1.25n t2=13.85n
+XK0  KEY0  VSS pin v0={vdd} v1={vdd} v2={vdd} t1=1.25n t2=13.85n
+XK1  KEY1  VSS pin v0={vdd} v1={vdd} v2={vdd} t1=1.25n t2=13.85n
+XK2  KEY2  VSS pin v0=0 v1=0 v2=0 t1=1.25n t2=13.85n
+XK3  KEY3  VSS pin v0=0 v1={vdd} v2=0 t1=1.25n t2=13.85n
+XK4  KEY4  VSS pin v0=0 v1=0 v2=0 t1=1.25n t2=13.85n
+XK5  KEY5  VSS pin v0=0 v1=0 v2=0 t1=1.25n t2=13.85n
+XK6  KEY6  VSS pin v0={vdd} v1={vdd} v2={vdd} t1=1.25n t2=13.85n
+XK7  KEY7  VSS pin v0={vdd} v1={vdd} v2={vdd} t1=1.25n t2=13.85n
+XK8  KEY8  VSS pin v0={vdd} v1={vdd} v2={vdd} t1=1.25n t2=13.85n
+XK9  KEY9  VSS pin v0=0 v1=0 v2=0 t1=1.25n t2=13.85n
+XK10 KEY10 VSS pin v0={vdd} v1={vdd} v2={vdd} t1=1.25n t2=13.85n
+XK11 KEY11 VSS pin v0=0 v1=0 v2=0 t1=1.25n t2=13.85n
+XK12 KEY12 VSS pin v0=0 v1=0 v2=0 t1=1.25n t2=13.85n
+XK13 KEY13 VSS pin v0={vdd} v1={vdd} v2={vdd} t1=1.25n t2=13.85n
+XK14 KEY14 VSS pin v0=0 v1=0 v2=0 t1=1.25n t2=13.85n
 XK15 KEY15 VSS pin v0=0 v1=0 v2={vdd} t1=1.25n t2=13.85n
 
 * write port idle
@@ -100,6 +100,10 @@ CMM MATCH_MISS VSS 5f
 + v(xpair.x1.xb4_d)=0 v(xpair.x1.xb4_db)={vdd} v(xpair.x1.xb5_d)=0 v(xpair.x1.xb5_db)={vdd} v(xpair.x1.xb6_d)={vdd} v(xpair.x1.xb6_db)=0 v(xpair.x1.xb7_d)={vdd} v(xpair.x1.xb7_db)=0
 + v(xpair.x1.xb8_d)={vdd} v(xpair.x1.xb8_db)=0 v(xpair.x1.xb9_d)=0 v(xpair.x1.xb9_db)={vdd} v(xpair.x1.xb10_d)={vdd} v(xpair.x1.xb10_db)=0 v(xpair.x1.xb11_d)=0 v(xpair.x1.xb11_db)={vdd}
 + v(xpair.x1.xb12_d)=0 v(xpair.x1.xb12_db)={vdd} v(xpair.x1.xb13_d)={vdd} v(xpair.x1.xb13_db)=0 v(xpair.x1.xb14_d)=0 v(xpair.x1.xb14_db)={vdd} v(xpair.x1.xb15_d)=0 v(xpair.x1.xb15_db)={vdd}
+
+* match latches as the previous search left them
+* A free latch powers up either way, and its first opening kicks HIT and ML.
+.ic v(xpair.x0.xsense_q)=0 v(xpair.x0.xsense_qb)={vdd} v(xpair.x1.xsense_q)={vdd} v(xpair.x1.xsense_qb)=0
 
 .tran 20p 25.2n
 .save v(clk) v(xpair.x0.m2) v(xpair.x1.m2) v(xpair.x1.ml) v(xpair.x1.m1) v(xpair.x1.xctrl_m1b)

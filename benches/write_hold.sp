@@ -94,6 +94,10 @@ CMB MATCH_B VSS 5f
 + v(xpair.x1.xb8_d)={vdd} v(xpair.x1.xb8_db)=0 v(xpair.x1.xb9_d)=0 v(xpair.x1.xb9_db)={vdd} v(xpair.x1.xb10_d)={vdd} v(xpair.x1.xb10_db)=0 v(xpair.x1.xb11_d)=0 v(xpair.x1.xb11_db)={vdd}
 + v(xpair.x1.xb12_d)=0 v(xpair.x1.xb12_db)={vdd} v(xpair.x1.xb13_d)={vdd} v(xpair.x1.xb13_db)=0 v(xpair.x1.xb14_d)=0 v(xpair.x1.xb14_db)={vdd} v(xpair.x1.xb15_d)={vdd} v(xpair.x1.xb15_db)=0
 
+* match latches as the previous search left them
+* A free latch powers up either way, and its first opening kicks HIT and ML.
+.ic v(xpair.x0.xsense_q)=0 v(xpair.x0.xsense_qb)={vdd} v(xpair.x1.xsense_q)=0 v(xpair.x1.xsense_qb)={vdd}
+
 * Steps of up to 20 ps keep the run short; edge times move by less than 10 ps.
 .tran 20p 17.5n
 .save v(clk) v(lck) v(wl0) v(wl1) v(match_a) v(match_b)
