@@ -9,7 +9,10 @@ abecam charge sharing, chain emptied by the previous search
 .include ../cells/cam_pair.sp
 
 .param vdd=1.2
-.option method=gear reltol=1e-4
+
+* The direct operating point never converges here, so noopiter goes straight
+* to gmin stepping, and KLU factors the extracted rows faster than Sparse.
+.option method=gear reltol=1e-4 klu noopiter trtol=1
 
 * supply and clock
 VDD VDD 0 {vdd}
@@ -101,7 +104,9 @@ CMH MATCH_HIT VSS 5f
 * simulated first cycle.
 .ic v(xpair.x0.c2)=0 v(xpair.x0.c1)=0 v(xpair.x0.c0)=0 v(xpair.x0.foot)=0 v(xpair.x1.foot)=0
 
-.tran 5p 7.5n
+* Steps of 10 ps under trtol=1 keep the figures of 5 ps steps
+* (doc/records/bench_cost.md).
+.tran 10p 7.5n
 .save v(clk) v(lck) v(xpair.x0.ml) v(xpair.x0.m1) v(xpair.x0.xctrl_m1b) v(xpair.x1.m2) v(xpair.x1.m1) v(xpair.x1.xctrl_m1b)
 + v(xpair.x0.xsense_lckb) v(xpair.x1.xsense_lckb) v(match_cs) v(match_hit)
 

@@ -13,7 +13,10 @@ abecam droop, held lines over 10 ns of evaluation
 .include ../cells/write_driver.sp
 
 .param vdd=1.2
-.option method=gear reltol=1e-4
+
+* The direct operating point never converges here, so noopiter goes straight
+* to gmin stepping, and KLU factors the extracted rows faster than Sparse.
+.option method=gear reltol=1e-4 klu noopiter
 
 * supply and clock
 * Two evaluations of 10 ns, twice the cycle, with one precharge between them.
@@ -105,7 +108,8 @@ CMM MATCH_MISS VSS 5f
 * A free latch powers up either way, and its first opening kicks HIT and ML.
 .ic v(xpair.x0.xsense_q)=0 v(xpair.x0.xsense_qb)={vdd} v(xpair.x1.xsense_q)={vdd} v(xpair.x1.xsense_qb)=0
 
-.tran 20p 25.2n
+* The held lines change slowly, so steps may grow to 50 ps between the edges.
+.tran 20p 25.2n 0 50p
 .save v(clk) v(xpair.x0.m2) v(xpair.x1.m2) v(xpair.x1.ml) v(xpair.x1.m1) v(xpair.x1.xctrl_m1b)
 + v(match_hit) v(match_miss)
 

@@ -8,7 +8,10 @@ abecam back-to-back writes with inputs switching at CLK falling
 .include ../cells/cam_pair.sp
 
 .param vdd=1.2
-.option method=gear reltol=1e-4
+
+* The direct operating point never converges here, so noopiter goes straight
+* to gmin stepping, and KLU factors the extracted rows faster than Sparse.
+.option method=gear reltol=1e-4 klu noopiter
 
 * supply and clock
 VDD VDD 0 {vdd}

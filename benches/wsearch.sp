@@ -8,7 +8,10 @@ abecam write then search, critical words with the real drivers
 .include ../cells/cam_pair.sp
 
 .param vdd=1.2
-.option method=gear reltol=1e-4
+
+* The direct operating point never converges here, so noopiter goes straight
+* to gmin stepping, and KLU factors the extracted rows faster than Sparse.
+.option method=gear reltol=1e-4 klu noopiter
 
 * supply and clock
 VDD VDD 0 {vdd}
@@ -95,7 +98,8 @@ CMM MATCH_MISS VSS 5f
 * A free latch powers up either way, and its first opening kicks HIT and ML.
 .ic v(xpair.x0.xsense_q)=0 v(xpair.x0.xsense_qb)={vdd} v(xpair.x1.xsense_q)=0 v(xpair.x1.xsense_qb)={vdd}
 
-.tran 10p 12.5n
+* Steps of 20 ps keep the figures of 10 ps steps (doc/records/bench_cost.md).
+.tran 20p 12.5n
 .save v(clk) v(lck) v(wl0) v(wl1) v(match_hit) v(match_miss)
 
 * word-line pulse of the write
