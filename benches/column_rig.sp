@@ -2,10 +2,10 @@
 * column_rig.sp    drivers and other-word loads around one or two words
 * ---------------------------------------------------------------------------
 
-* The loads of the 14 words that are not simulated are the device charge that
-* one cam_word draws on each line at tt, with half its compare gates on, plus
-* the total capacitance of that line in the extracted word (the larger of its
-* XNOR and XOR columns).
+* The loads of the 14 words that are not simulated are the charge that one
+* word of the extracted pair draws from each line at tt, swung rail to rail,
+* with half its compare gates on (the larger of its XNOR and XOR columns), as
+* benches/line_charge.sp prints it.
 
 * Supplies come first: ngspice binds a port at position 100 or later wrongly
 * when its name is also a parameter (VDD against {vdd}); see doc/failures.
@@ -60,86 +60,86 @@ XWD14 DIN14 WE BL14 BLB14 VDD VSS write_driver
 XWD15 DIN15 WE BL15 BLB15 VDD VSS write_driver
 
 * loads of the other 14 words
-CLPRE PRE VSS 102f               $ 7.3 fF a word
-CLLCK LCK VSS 67f                $ 4.8 fF a word
-CLWL2 WLO2 VSS 34f              $ 32 access gates and the wire
-CLWL3 WLO3 VSS 34f
-CLWL4 WLO4 VSS 34f
-CLWL5 WLO5 VSS 34f
-CLWL6 WLO6 VSS 34f
-CLWL7 WLO7 VSS 34f
-CLWL8 WLO8 VSS 34f
-CLWL9 WLO9 VSS 34f
-CLWL10 WLO10 VSS 34f
-CLWL11 WLO11 VSS 34f
-CLWL12 WLO12 VSS 34f
-CLWL13 WLO13 VSS 34f
-CLWL14 WLO14 VSS 34f
-CLWL15 WLO15 VSS 34f
-CLSL0 SL0 VSS 40f                $ 2.85 fF a word
-CLSL1 SL1 VSS 40f
-CLSL2 SL2 VSS 40f
-CLSL3 SL3 VSS 40f
-CLSL4 SL4 VSS 40f
-CLSL5 SL5 VSS 40f
-CLSL6 SL6 VSS 40f
-CLSL7 SL7 VSS 40f
-CLSL8 SL8 VSS 40f
-CLSL9 SL9 VSS 40f
-CLSL10 SL10 VSS 40f
-CLSL11 SL11 VSS 40f
-CLSL12 SL12 VSS 40f
-CLSL13 SL13 VSS 40f
-CLSL14 SL14 VSS 40f
-CLSL15 SL15 VSS 40f
-CLSB0 SLB0 VSS 32f
-CLSB1 SLB1 VSS 32f
-CLSB2 SLB2 VSS 32f
-CLSB3 SLB3 VSS 32f
-CLSB4 SLB4 VSS 32f
-CLSB5 SLB5 VSS 32f
-CLSB6 SLB6 VSS 32f
-CLSB7 SLB7 VSS 32f
-CLSB8 SLB8 VSS 32f
-CLSB9 SLB9 VSS 32f
-CLSB10 SLB10 VSS 32f
-CLSB11 SLB11 VSS 32f
-CLSB12 SLB12 VSS 32f
-CLSB13 SLB13 VSS 32f
-CLSB14 SLB14 VSS 32f
-CLSB15 SLB15 VSS 32f
-CLBL0 BL0 VSS 18f                $ 1.25 fF a word
-CLBL1 BL1 VSS 18f
-CLBL2 BL2 VSS 18f
-CLBL3 BL3 VSS 18f
-CLBL4 BL4 VSS 18f
-CLBL5 BL5 VSS 18f
-CLBL6 BL6 VSS 18f
-CLBL7 BL7 VSS 18f
-CLBL8 BL8 VSS 18f
-CLBL9 BL9 VSS 18f
-CLBL10 BL10 VSS 18f
-CLBL11 BL11 VSS 18f
-CLBL12 BL12 VSS 18f
-CLBL13 BL13 VSS 18f
-CLBL14 BL14 VSS 18f
-CLBL15 BL15 VSS 18f
-CLBB0 BLB0 VSS 16f
-CLBB1 BLB1 VSS 16f
-CLBB2 BLB2 VSS 16f
-CLBB3 BLB3 VSS 16f
-CLBB4 BLB4 VSS 16f
-CLBB5 BLB5 VSS 16f
-CLBB6 BLB6 VSS 16f
-CLBB7 BLB7 VSS 16f
-CLBB8 BLB8 VSS 16f
-CLBB9 BLB9 VSS 16f
-CLBB10 BLB10 VSS 16f
-CLBB11 BLB11 VSS 16f
-CLBB12 BLB12 VSS 16f
-CLBB13 BLB13 VSS 16f
-CLBB14 BLB14 VSS 16f
-CLBB15 BLB15 VSS 16f
+CLPRE PRE VSS 101f               $ 7.2 fF a word
+CLLCK LCK VSS 75f                $ 5.3 fF a word
+CLWL2 WLO2 VSS 36f              $ 32 access gates and the wire
+CLWL3 WLO3 VSS 36f
+CLWL4 WLO4 VSS 36f
+CLWL5 WLO5 VSS 36f
+CLWL6 WLO6 VSS 36f
+CLWL7 WLO7 VSS 36f
+CLWL8 WLO8 VSS 36f
+CLWL9 WLO9 VSS 36f
+CLWL10 WLO10 VSS 36f
+CLWL11 WLO11 VSS 36f
+CLWL12 WLO12 VSS 36f
+CLWL13 WLO13 VSS 36f
+CLWL14 WLO14 VSS 36f
+CLWL15 WLO15 VSS 36f
+CLSL0 SL0 VSS 54f                $ 3.8 fF a word
+CLSL1 SL1 VSS 54f
+CLSL2 SL2 VSS 54f
+CLSL3 SL3 VSS 54f
+CLSL4 SL4 VSS 54f
+CLSL5 SL5 VSS 54f
+CLSL6 SL6 VSS 54f
+CLSL7 SL7 VSS 54f
+CLSL8 SL8 VSS 54f
+CLSL9 SL9 VSS 54f
+CLSL10 SL10 VSS 54f
+CLSL11 SL11 VSS 54f
+CLSL12 SL12 VSS 54f
+CLSL13 SL13 VSS 54f
+CLSL14 SL14 VSS 54f
+CLSL15 SL15 VSS 54f
+CLSB0 SLB0 VSS 54f
+CLSB1 SLB1 VSS 54f
+CLSB2 SLB2 VSS 54f
+CLSB3 SLB3 VSS 54f
+CLSB4 SLB4 VSS 54f
+CLSB5 SLB5 VSS 54f
+CLSB6 SLB6 VSS 54f
+CLSB7 SLB7 VSS 54f
+CLSB8 SLB8 VSS 54f
+CLSB9 SLB9 VSS 54f
+CLSB10 SLB10 VSS 54f
+CLSB11 SLB11 VSS 54f
+CLSB12 SLB12 VSS 54f
+CLSB13 SLB13 VSS 54f
+CLSB14 SLB14 VSS 54f
+CLSB15 SLB15 VSS 54f
+CLBL0 BL0 VSS 30f                $ 2.1 fF a word
+CLBL1 BL1 VSS 30f
+CLBL2 BL2 VSS 30f
+CLBL3 BL3 VSS 30f
+CLBL4 BL4 VSS 30f
+CLBL5 BL5 VSS 30f
+CLBL6 BL6 VSS 30f
+CLBL7 BL7 VSS 30f
+CLBL8 BL8 VSS 30f
+CLBL9 BL9 VSS 30f
+CLBL10 BL10 VSS 30f
+CLBL11 BL11 VSS 30f
+CLBL12 BL12 VSS 30f
+CLBL13 BL13 VSS 30f
+CLBL14 BL14 VSS 30f
+CLBL15 BL15 VSS 30f
+CLBB0 BLB0 VSS 32f
+CLBB1 BLB1 VSS 32f
+CLBB2 BLB2 VSS 32f
+CLBB3 BLB3 VSS 32f
+CLBB4 BLB4 VSS 32f
+CLBB5 BLB5 VSS 32f
+CLBB6 BLB6 VSS 32f
+CLBB7 BLB7 VSS 32f
+CLBB8 BLB8 VSS 32f
+CLBB9 BLB9 VSS 32f
+CLBB10 BLB10 VSS 32f
+CLBB11 BLB11 VSS 32f
+CLBB12 BLB12 VSS 32f
+CLBB13 BLB13 VSS 32f
+CLBB14 BLB14 VSS 32f
+CLBB15 BLB15 VSS 32f
 
 .ends column_rig
 
