@@ -11,88 +11,90 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import row  # noqa: E402
 
 # ---------------------------------------------------------------------------
-# Sizes, um
+# Sizes and rules, um
 # ---------------------------------------------------------------------------
 
-PITCH        = 5.40
+PITCH      = 4.00
 
-STORE_W      = 0.30          # pull-downs and access devices
-PULLUP_W     = 0.15
-GATE_W       = 0.15          # transmission gates
-CHAIN_W      = 0.50
-PULLDOWN_W   = 0.20
-PULLDOWN_L   = 0.18
-LENGTH       = 0.13
+LENGTH     = 0.13
+STORE_N_W  = 0.30          # pull-downs and access devices
+NARROW_W   = 0.15          # pull-ups and transmission gates
+DEVICE_W   = 0.30          # M2 pull-down and replica drain
+CHAIN_W    = 0.50
 
-CONT         = row.CONT_SIZE
-PAD          = 0.30          # Activ or GatPoly around a contact
-CAP          = 0.18          # gate end cap
-VIA          = 0.19
-VIA_END      = 0.05
-LINE         = 0.20          # Metal1 and Metal2 lines
-STEP         = 0.285         # contact to gate centre
-VIA_PAD      = (0.36, 0.26)  # Metal1 under Via1
-RISER_MIN    = 0.72          # Metal2 area at 0.20 wide
-UPPER_OFFSET = 0.40          # Via3 left of its Via2, away from the TAIL riser
+CONT       = row.CONT_SIZE
+PAD        = 0.30          # Activ or GatPoly around a contact
+CAP        = 0.18          # gate end cap
+VIA        = 0.19
+LINE       = 0.16          # Metal1 line
+COLUMN     = 0.20          # Metal2 line
+VIA_PAD    = (0.29, 0.21)  # Metal1 under a Via1, end caps left and right
+STACK_PAD  = (0.20, 0.72)  # Metal2 and Metal3 around a via stack
 
 # ---------------------------------------------------------------------------
 # Columns, x of centre
 # ---------------------------------------------------------------------------
 
-# storage: BL, WL gate, D, gate DB, VSS/VDD, gate D, DB, WL gate, BLB
-STORE = [0.40 + index * STEP for index in range(9)]
-BL_X, D_X, RAIL_X, DB_X, BLB_X = STORE[0], STORE[2], STORE[4], STORE[6], STORE[8]
-WL_GATES = (STORE[1], STORE[7])
-GATE_DB_X, GATE_D_X = STORE[3], STORE[5]
+# The storage strip holds BL, WL gate, D, gate, VSS, gate, DB, WL gate, BLB.
+# The five middle columns are shared with the compare strips above it, whose
+# 0.15 um devices need 0.285 from a contact to a gate to keep their contact
+# pads 0.07 from the poly. The access devices are 0.30 wide and take 0.255.
+SIDE_STEP  = 0.255
+STEP       = 0.285
+C4         = 1.33
+COLUMNS    = [C4 - 2 * STEP - 2 * SIDE_STEP, C4 - 2 * STEP - SIDE_STEP,
+              C4 - 2 * STEP, C4 - STEP, C4, C4 + STEP, C4 + 2 * STEP,
+              C4 + 2 * STEP + SIDE_STEP, C4 + 2 * STEP + 2 * SIDE_STEP]
+C0, C1, C2, C3, _, C5, C6, C7, C8 = COLUMNS
 
-# compare: line, gate, C, gate, line
-COMPARE = [3.91 + index * STEP for index in range(5)]
-LEFT_X, GATE_LEFT_X, C_X, GATE_RIGHT_X, RIGHT_X = COMPARE
+BL_X       = C0 + 0.10     # Metal2, moved in to clear the risers of the cell on the left
+BLB_X      = C8 - 0.10
+LEFT_X     = C2            # SL of an XOR cell, SLB of an XNOR cell
+RIGHT_X    = C6
 
-XOR_COLUMNS  = {"BL": BL_X, "BLB": BLB_X, "SL": LEFT_X, "SLB": RIGHT_X}
-XNOR_COLUMNS = {"BL": BL_X, "BLB": BLB_X, "SLB": LEFT_X, "SL": RIGHT_X}
+# Riser group right of BLB. RD is PDN moved by (-RISER_STEP, RM_Y - M2_Y), so
+# that the RM and RMX risers are copies of the M2 and TAIL risers. Every
+# riser keeps 0.6 from the search-line shapes (SLB Metal1 at 2.045, SL of
+# the next cell at 4.615).
+DRAIN_X    = 3.215         # PDN drain, M2 stack
+SOURCE_X   = DRAIN_X + 2 * 0.255
+REPLICA_DX = -0.41
+RD_VSS_X   = DRAIN_X + REPLICA_DX      # VSS column for the replica gate, under the RM stack
+C_X        = 2.38          # C down from the compare rows, clear of the RM stack
 
-# TAIL stack to its track, between BLB and the compare lines
-TAIL_STACK_X = 3.50
-
-# XNOR chain device in the same gap
-CHAIN_TOP_X  = 3.20
-CHAIN_GATE_X = 3.485
-CHAIN_BOT_X  = 3.77
+CHAIN_TOP_X = 2.80
+CHAIN_BOT_X = CHAIN_TOP_X + 2 * 0.255
 
 # ---------------------------------------------------------------------------
 # Heights, um
 # ---------------------------------------------------------------------------
 
-WL_POLY      = (0.88, 1.01)  # the word line runs in GatPoly, edge to edge
-STORE_N      = (1.39, 1.69)
-LOWER_N_Y    = 1.39          # bottom of the pull-down or chain device
-GATE_N       = (2.55, 2.70)
-P_ROW        = (4.85, 5.00)
-GATE_BOTTOM  = STORE_N[0] - CAP
-GATE_TOP     = P_ROW[1] + CAP
+STORE_N_Y  = 0.76          # storage NMOS contacts
+JOG_D_Y    = 1.13          # D to the gate column of DB's pull-down
+JOG_DB_Y   = 1.47
+COMPARE_N_Y = 1.84
+CROSS_D_Y  = 2.21          # D leaves the lower gate column
+C_Y        = 2.58          # C to the riser group
+CROSS_DB_Y = 2.605         # DB poly crosses to the other column
+UPPER_D_Y  = 3.04          # D enters the upper gate column
+COMPARE_P_Y = 3.83
+JOG_UP_DB_Y = 4.20
+JOG_UP_D_Y = 4.60
+STORE_P_Y  = 5.05
 
-D_JOG_Y      = 2.30
-DB_JOG_Y     = 3.05
-DB_UPPER_Y   = 4.30
-D_POLY_Y     = 3.45          # D reaches the compare gates in GatPoly
-C_CONTACT_Y  = 2.11          # XNOR; the XOR pull-down gate contact sits lower
-PULLDOWN_C_Y = 1.90
-WL_CONTACT   = (0.97, 0.68)
-LOW_ROUTE_Y  = 1.05
+WL_Y       = sum(row.WL_STRAP) / 2
+GATE_C_Y   = 1.20          # PDN or chain gate contact, C arrives here
+RD_GATE_Y  = 1.85
+RD_VSS_Y   = 1.60
+CHAIN_Y    = 1.67
 
-STORE_Y = sum(STORE_N) / 2
-GATE_N_Y = sum(GATE_N) / 2
-P_Y = sum(P_ROW) / 2
+POLY_BOTTOM = STORE_N_Y - STORE_N_W / 2 - CAP
+POLY_TOP    = STORE_P_Y + NARROW_W / 2 + CAP
 
 
 # ---------------------------------------------------------------------------
 # Drawing helpers
 # ---------------------------------------------------------------------------
-
-def square(cell, layer, x, y, size):
-    row.box(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
 
 def rect(cell, layer, x, y, width, height):
     row.box(cell, layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
@@ -106,131 +108,163 @@ def vline(cell, layer, x, y1, y2, width=LINE):
     row.box(cell, layer, x - width / 2, min(y1, y2), x + width / 2, max(y1, y2))
 
 
-def contact(cell, x, y, via=False, diffusion=True):
-    """Contact with its Activ or GatPoly pad and a Metal1 pad, and Via1 on top."""
-    square(cell, row.ACTIV if diffusion else row.GATPOLY, x, y, PAD)
-    square(cell, row.CONT, x, y, CONT)
-    if via:
-        via1(cell, x, y)
-    else:
-        rect(cell, row.METAL1, x, y, CONT + 2 * VIA_END, LINE)
+def cut(cell, x, y, diffusion=True):
+    """Contact with its Activ or GatPoly pad; the Metal1 is the caller's."""
+    rect(cell, row.ACTIV if diffusion else row.GATPOLY, x, y, PAD, PAD)
+    rect(cell, row.CONT, x, y, CONT, CONT)
 
 
-def via1(cell, x, y):
-    """Via1 on a Metal1 pad that meets the area and end enclosure rules."""
-    rect(cell, row.METAL1, x, y, VIA_PAD[0], VIA_PAD[1])
-    square(cell, row.VIA1, x, y, VIA)
+def line_end(cell, x, y):
+    """Metal1 around a contact where a 0.16 line leaves it, end caps left and right."""
+    rect(cell, row.METAL1, x, y, CONT + 2 * 0.05, CONT)
 
 
-def strip(cell, y1, y2, x1, x2):
-    """Diffusion between the outer contact centres of a device row."""
-    row.box(cell, row.ACTIV, x1 - PAD / 2, y1, x2 + PAD / 2, y2)
+def via1(cell, x, y, pad=VIA_PAD):
+    rect(cell, row.METAL1, x, y, *pad)
+    rect(cell, row.VIA1, x, y, VIA, VIA)
 
 
-def gate(cell, x, y1, y2, length=LENGTH):
-    row.box(cell, row.GATPOLY, x - length / 2, y1, x + length / 2, y2)
+def gate(cell, x, y1, y2):
+    vline(cell, row.GATPOLY, x, y1, y2, LENGTH)
 
 
-def stack(cell, x, via1_y, via2_y, track_y, name, upper=False):
-    """Via1 on Metal1, a Metal2 riser, Via2 and a Metal3 pad on a row track.
+def strip(cell, y, width, x1, x2):
+    """Activ of one device row between its outer contact centres."""
+    row.box(cell, row.ACTIV, x1 - PAD / 2, y - width / 2, x2 + PAD / 2, y + width / 2)
 
-    With upper, the Metal3 pad reaches left to a Via3 and a Metal4 pad.
-    """
-    low, high = min(via1_y, via2_y), max(via1_y, via2_y)
-    bottom = low - VIA / 2 - VIA_END
-    vline(cell, row.METAL2, x, bottom, max(high + VIA / 2 + VIA_END, bottom + RISER_MIN))
-    via1(cell, x, via1_y)
-    square(cell, row.VIA2, x, via2_y, VIA)
-    if not upper:
-        hline(cell, row.METAL3, track_y, x - 0.40, x + 0.40, row.TRACK_WIDTH)
-        row.label(cell, row.METAL3, name, x, track_y)
-        return
-    via3_x = x - UPPER_OFFSET
-    hline(cell, row.METAL3, track_y, via3_x - VIA / 2 - VIA_END, x + VIA / 2 + VIA_END + 0.28,
-          row.TRACK_WIDTH)
-    square(cell, row.VIA3, via3_x, track_y, VIA)
-    hline(cell, row.METAL4, track_y, via3_x - 0.40, via3_x + 0.40, row.TRACK_WIDTH)
-    row.label(cell, row.METAL4, name, via3_x, track_y)
+
+def stack(cell, x, y):
+    """Contact to Metal4: the drain riser of PDN (M2) and of RD (RM)."""
+    cut(cell, x, y)
+    rect(cell, row.METAL1, x, y, PAD, PAD)
+    for layer in (row.VIA1, row.VIA2, row.VIA3):
+        rect(cell, layer, x, y, VIA, VIA)
+    for layer in (row.METAL2, row.METAL3):
+        rect(cell, layer, x, y, *STACK_PAD)
+
+
+def riser(cell, x, y, track_y):
+    """Contact, Via1 and a Metal2 riser up to a Metal3 track: TAIL and RMX."""
+    cut(cell, x, y)
+    rect(cell, row.METAL1, x, y, PAD, PAD)
+    rect(cell, row.VIA1, x, y, VIA, VIA)
+    end = VIA / 2 + 0.05
+    vline(cell, row.METAL2, x, y - end, track_y + end, COLUMN)
+    rect(cell, row.VIA2, x, track_y, VIA, VIA)
+
+
+def rail_via(cell, x, y):
+    """VSS on Metal2 from the rail up to y. The part on the edge is symmetric."""
+    end = VIA / 2 + 0.05
+    rect(cell, row.VIA1, x, 0, VIA, VIA)
+    vline(cell, row.METAL2, x, -end, end, COLUMN)
+    vline(cell, row.METAL2, x, end, y + end, COLUMN)
+    rect(cell, row.VIA1, x, y, VIA, VIA)
+
+
+def tracks(cell, width, foot=None):
+    """Every row track across the cell; FOOT up to x = foot where given."""
+    row.shields(cell, 0, width)
+    row.track(cell, row.METAL4, row.M2_Y, 0, width)
+    row.track(cell, row.METAL4, row.RM_Y, 0, width)
+    row.track(cell, row.METAL3, row.TAIL_Y, 0, width)
+    row.track(cell, row.METAL3, row.RMX_Y, 0, width)
+    if foot is not None:
+        row.track(cell, row.METAL3, row.FOOT_Y, 0, foot)
 
 
 # ---------------------------------------------------------------------------
 # Common part: storage, compare gates, word line
 # ---------------------------------------------------------------------------
 
-def common(cell, left_line, right_line, c_y):
+def common(cell, left_line, right_line):
     row.frame(cell, PITCH)
+    row.box(cell, row.METAL1, 0, row.WL_STRAP[0], PITCH, row.WL_STRAP[1])
 
-    # word line, with the access gates hanging from it
-    row.box(cell, row.GATPOLY, 0, WL_POLY[0], PITCH, WL_POLY[1])
-    for x in WL_GATES:
-        gate(cell, x, WL_POLY[0], STORE_N[1] + CAP)
+    # access gates, contacted to the strap under the strip
+    for x in (C1, C7):
+        cut(cell, x, WL_Y, diffusion=False)
+        gate(cell, x, WL_Y, STORE_N_Y + STORE_N_W / 2 + CAP)
 
     # storage NMOS: BL, D, VSS, DB, BLB
-    strip(cell, *STORE_N, BL_X, BLB_X)
-    for x in (BL_X, BLB_X, RAIL_X):
-        contact(cell, x, STORE_Y, via=True)
-    for x in (D_X, DB_X):
-        contact(cell, x, STORE_Y)
+    strip(cell, STORE_N_Y, STORE_N_W, C0, C8)
+    for x in (C0, C2, C4, C6, C8):
+        rect(cell, row.CONT, x, STORE_N_Y, CONT, CONT)
+    row.box(cell, row.METAL1, C0 - 0.185, STORE_N_Y - 0.105, C0 + 0.245, STORE_N_Y + 0.105)
+    row.box(cell, row.METAL1, C8 - 0.245, STORE_N_Y - 0.105, C8 + 0.185, STORE_N_Y + 0.105)
+    rect(cell, row.VIA1, BL_X, STORE_N_Y, VIA, VIA)
+    rect(cell, row.VIA1, BLB_X, STORE_N_Y, VIA, VIA)
+    via1(cell, C4, STORE_N_Y, (0.43, 0.21))
+    rail_via(cell, C4, STORE_N_Y)
 
-    # storage PMOS: D, VDD, DB
-    row.box(cell, row.ACTIV, D_X, P_ROW[0], DB_X, P_ROW[1])
-    for x in (D_X, RAIL_X, DB_X):
-        contact(cell, x, P_Y)
+    # compare NMOS and PMOS: line, C, line
+    # The pads grow where their neighbours leave room, to reach the Metal1 area.
+    for y in (COMPARE_N_Y, COMPARE_P_Y):
+        strip(cell, y, NARROW_W, C2, C6)
+        for x in (C2, C4, C6):
+            cut(cell, x, y)
+            via1(cell, x, y)
+        low, high = y - VIA_PAD[1] / 2, y + VIA_PAD[1] / 2
+        row.box(cell, row.METAL1, C2 - 0.285, low, C2 + 0.145, high)
+        row.box(cell, row.METAL1, C4 - 0.225, low, C4 + 0.225, high)
+    row.box(cell, row.METAL1, C6 - 0.145, COMPARE_N_Y - VIA_PAD[1] / 2, C6 + 0.20,
+            CROSS_D_Y - 0.19)
+    row.box(cell, row.METAL1, C6 - 0.145, COMPARE_P_Y - VIA_PAD[1] / 2, C6 + 0.285,
+            COMPARE_P_Y + VIA_PAD[1] / 2)
+    vline(cell, row.METAL2, C4, COMPARE_N_Y - VIA / 2 - 0.05, COMPARE_P_Y + VIA / 2 + 0.05, COLUMN)
 
-    # cross-coupled gates, storage rows only
-    gate(cell, GATE_DB_X, GATE_BOTTOM, GATE_TOP)
-    gate(cell, GATE_D_X, GATE_BOTTOM, GATE_TOP)
+    # storage PMOS: DB, VDD, D
+    strip(cell, STORE_P_Y, NARROW_W, C2, C6)
+    for x in (C2, C4, C6):
+        cut(cell, x, STORE_P_Y)
+        line_end(cell, x, STORE_P_Y)
+    vline(cell, row.METAL1, C4, STORE_P_Y - CONT / 2, row.VDD_RAIL[0] + 0.05)
 
-    # rails
-    vline(cell, row.METAL2, RAIL_X, row.VSS_RAIL[0] + 0.055, STORE_Y + VIA / 2 + VIA_END)
-    via1(cell, RAIL_X, 0.20)
-    vline(cell, row.METAL1, RAIL_X, P_Y - CONT / 2 - VIA_END, row.VDD_RAIL[0])
+    # gate columns: DB left and D right below the crossing, swapped above it,
+    # so that SL and SLB meet both compare rows on their own columns
+    gate(cell, C3, POLY_BOTTOM, CROSS_DB_Y + LENGTH / 2)
+    hline(cell, row.GATPOLY, CROSS_DB_Y, C3 - LENGTH / 2, C5 + LENGTH / 2, LENGTH)
+    gate(cell, C5, CROSS_DB_Y - LENGTH / 2, POLY_TOP)
+    gate(cell, C5, POLY_BOTTOM, CROSS_D_Y)
+    gate(cell, C3, UPPER_D_Y, POLY_TOP)
 
-    # D and DB walls on Metal1
-    for x in (D_X, DB_X):
-        vline(cell, row.METAL1, x, STORE_Y - CONT / 2 - VIA_END, P_Y + CONT / 2 + VIA_END)
+    # D and DB of the storage NMOS to the lower gate columns
+    # The pad away from its column's own contact sits 0.18 clear of the other
+    # in x, so that the two jogs need only the Metal1 pitch between them.
+    d_pad_x, db_pad_x = C4 + 0.15, C4 - 0.33
+    vline(cell, row.METAL1, C2, STORE_N_Y - CONT / 2 - 0.05, JOG_D_Y + LINE / 2)
+    hline(cell, row.METAL1, JOG_D_Y, C2 - LINE / 2, d_pad_x + CONT / 2 + 0.05)
+    cut(cell, d_pad_x, JOG_D_Y, diffusion=False)
+    vline(cell, row.METAL1, C6, STORE_N_Y - CONT / 2 - 0.05, JOG_DB_Y + LINE / 2)
+    hline(cell, row.METAL1, JOG_DB_Y, db_pad_x - CONT / 2 - 0.05, C6 + LINE / 2)
+    cut(cell, db_pad_x, JOG_DB_Y, diffusion=False)
 
-    # D to the gate column of DB's devices, DB to D's
-    # The poly contacts sit off their columns, 0.18 clear of the walls.
-    d_contact_x = DB_X - LINE / 2 - 0.18 - LINE / 2
-    db_contact_x = D_X + LINE / 2 + 0.18 + LINE / 2
-    square(cell, row.GATPOLY, d_contact_x, D_JOG_Y, PAD)
-    row.box(cell, row.GATPOLY, d_contact_x, D_JOG_Y - PAD / 2, GATE_D_X, D_JOG_Y + PAD / 2)
-    square(cell, row.CONT, d_contact_x, D_JOG_Y, CONT)
-    rect(cell, row.METAL1, d_contact_x, D_JOG_Y, LINE, CONT + 2 * VIA_END)
-    hline(cell, row.METAL1, D_JOG_Y, D_X - LINE / 2, d_contact_x + LINE / 2)
-    square(cell, row.GATPOLY, db_contact_x, DB_JOG_Y, PAD)
-    row.box(cell, row.GATPOLY, GATE_DB_X, DB_JOG_Y - PAD / 2, db_contact_x, DB_JOG_Y + PAD / 2)
-    square(cell, row.CONT, db_contact_x, DB_JOG_Y, CONT)
-    rect(cell, row.METAL1, db_contact_x, DB_JOG_Y, LINE, CONT + 2 * VIA_END)
+    # D over the crossing on Metal1
+    jumper_x = C4 - 0.405
+    cut(cell, d_pad_x, CROSS_D_Y, diffusion=False)
+    hline(cell, row.METAL1, CROSS_D_Y, jumper_x - LINE / 2, d_pad_x + CONT / 2 + 0.05)
+    vline(cell, row.METAL1, jumper_x, CROSS_D_Y - LINE / 2, UPPER_D_Y)
+    cut(cell, jumper_x, UPPER_D_Y, diffusion=False)
+    hline(cell, row.METAL1, UPPER_D_Y, jumper_x - 0.13, jumper_x + 0.13)
 
-    # compare NMOS and PMOS rows: line, C, line
-    strip(cell, *GATE_N, LEFT_X, RIGHT_X)
-    row.box(cell, row.ACTIV, LEFT_X, P_ROW[0], RIGHT_X, P_ROW[1])
-    for y in (GATE_N_Y, P_Y):
-        for x in (LEFT_X, C_X, RIGHT_X):
-            contact(cell, x, y, via=True)
-    vline(cell, row.METAL2, C_X, c_y - VIA / 2 - VIA_END, P_Y + VIA / 2 + VIA_END)
+    # D and DB of the storage PMOS to the upper gate columns
+    up_d_x, up_db_x = C4 - 0.15, C4 + 0.33
+    vline(cell, row.METAL1, C6, STORE_P_Y + CONT / 2, JOG_UP_D_Y - LINE / 2)
+    hline(cell, row.METAL1, JOG_UP_D_Y, up_d_x - CONT / 2 - 0.05, C6 + LINE / 2)
+    cut(cell, up_d_x, JOG_UP_D_Y, diffusion=False)
+    vline(cell, row.METAL1, C2, STORE_P_Y + CONT / 2, JOG_UP_DB_Y - LINE / 2)
+    hline(cell, row.METAL1, JOG_UP_DB_Y, C2 - LINE / 2, up_db_x + CONT / 2 + 0.05)
+    cut(cell, up_db_x, JOG_UP_DB_Y, diffusion=False)
 
-    # compare gates: DB on the left NMOS and right PMOS, D on the others
-    gate(cell, GATE_LEFT_X, GATE_N[0] - CAP, DB_JOG_Y)
-    contact(cell, GATE_LEFT_X, DB_JOG_Y, diffusion=False)
-    hline(cell, row.METAL1, DB_JOG_Y, db_contact_x - LINE / 2, GATE_LEFT_X + LINE / 2)
-    gate(cell, GATE_RIGHT_X, DB_UPPER_Y, GATE_TOP)
-    contact(cell, GATE_RIGHT_X, DB_UPPER_Y, diffusion=False)
-    vline(cell, row.METAL1, DB_X, P_Y, DB_UPPER_Y)
-    hline(cell, row.METAL1, DB_UPPER_Y, DB_X - LINE / 2, GATE_RIGHT_X + LINE / 2)
-    hline(cell, row.GATPOLY, D_POLY_Y, GATE_D_X - LENGTH / 2, GATE_RIGHT_X + LENGTH / 2, LENGTH)
-    gate(cell, GATE_LEFT_X, D_POLY_Y - LENGTH / 2, GATE_TOP)
-    gate(cell, GATE_RIGHT_X, GATE_N[0] - CAP, D_POLY_Y + LENGTH / 2)
+    # C to the riser group: Via1 on the C column, then down beside BLB
+    via1(cell, C4, C_Y)
+    row.box(cell, row.METAL1, C4, C_Y - VIA_PAD[1] / 2, C_X + LINE / 2, C_Y + VIA_PAD[1] / 2)
+    vline(cell, row.METAL1, C_X, C_Y, GATE_C_Y - LINE / 2)
 
     # column lines
     columns = {"BL": BL_X, "BLB": BLB_X, left_line: LEFT_X, right_line: RIGHT_X}
     for name, x in columns.items():
-        vline(cell, row.METAL2, x, 0, row.HEIGHT)
-        row.label(cell, row.METAL2, name, x, row.HEIGHT / 2)
-    row.label(cell, row.METAL1, "VSS", PITCH / 2, sum(row.VSS_RAIL) / 2)
-    row.label(cell, row.METAL1, "VDD", PITCH / 2, sum(row.VDD_RAIL) / 2)
+        vline(cell, row.METAL2, x, 0, row.HEIGHT, COLUMN)
     return columns
 
 
@@ -239,81 +273,79 @@ def common(cell, left_line, right_line, c_y):
 # ---------------------------------------------------------------------------
 
 def draw_xor(layout):
-    """C = D ? SLB : SL, with the M2 pull-down under the compare rows."""
+    """C = D ? SLB : SL, with the M2 pull-down and the replica drain."""
     cell = layout.create_cell("cam_xor")
-    common(cell, "SL", "SLB", PULLDOWN_C_Y)
+    common(cell, "SL", "SLB")
+    tracks(cell, PITCH)
 
-    # pull-down: TAIL, gate C, M2
-    tail_x = C_X - 0.31
-    drain_x = C_X + 0.31
-    top = LOWER_N_Y + PULLDOWN_W
-    strip(cell, LOWER_N_Y, top, tail_x, drain_x)
-    contact_y = LOWER_N_Y + PAD / 2 - 0.05
-    for x in (tail_x, drain_x):
-        contact(cell, x, contact_y)
-    gate(cell, C_X, LOWER_N_Y - CAP, PULLDOWN_C_Y, PULLDOWN_L)
-    contact(cell, C_X, PULLDOWN_C_Y, via=True, diffusion=False)
+    # PDN: M2, gate C, TAIL
+    gate_x = (DRAIN_X + SOURCE_X) / 2
+    strip(cell, row.M2_Y, DEVICE_W, DRAIN_X, SOURCE_X)
+    gate(cell, gate_x, row.M2_Y - DEVICE_W / 2 - CAP, GATE_C_Y)
+    cut(cell, gate_x, GATE_C_Y, diffusion=False)
+    hline(cell, row.METAL1, GATE_C_Y, C_X - LINE / 2, gate_x + CONT / 2 + 0.05)
+    stack(cell, DRAIN_X, row.M2_Y)
+    riser(cell, SOURCE_X, row.M2_Y, row.TAIL_Y)
 
-    # TAIL to its track
-    hline(cell, row.METAL1, contact_y, TAIL_STACK_X, tail_x)
-    stack(cell, TAIL_STACK_X, contact_y, row.TAIL_Y, row.TAIL_Y, "TAIL")
+    # RD: the same device moved, gate VSS
+    dy = row.RM_Y - row.M2_Y
+    rd_gate_x = gate_x + REPLICA_DX
+    strip(cell, row.RM_Y, DEVICE_W, DRAIN_X + REPLICA_DX, SOURCE_X + REPLICA_DX)
+    gate(cell, rd_gate_x, RD_GATE_Y, row.RM_Y + DEVICE_W / 2 + CAP)
+    stack(cell, DRAIN_X + REPLICA_DX, row.M2_Y + dy)
+    riser(cell, SOURCE_X + REPLICA_DX, row.M2_Y + dy, row.TAIL_Y + dy)
 
-    # M2 to its track, below the pull-down and clear of the TAIL riser
-    vline(cell, row.METAL1, drain_x, LOW_ROUTE_Y - LINE / 2, contact_y)
-    hline(cell, row.METAL1, LOW_ROUTE_Y, C_X, drain_x + LINE / 2, VIA_PAD[1])
-    stack(cell, C_X, LOW_ROUTE_Y, row.M2_Y, row.M2_Y, "M2", upper=True)
-
-    # word-line contact
-    x, y = WL_CONTACT
-    row.box(cell, row.GATPOLY, x - PAD / 2, y - PAD / 2, x + PAD / 2, WL_POLY[1])
-    square(cell, row.CONT, x, y, CONT)
-    rect(cell, row.METAL1, x, y, 0.50, 0.18)
-    row.label(cell, row.METAL1, "WL", x, y)
+    # replica gate to VSS through its own column from the rail
+    cut(cell, rd_gate_x, RD_GATE_Y, diffusion=False)
+    vline(cell, row.METAL1, rd_gate_x, RD_GATE_Y + CONT / 2 + 0.05, RD_VSS_Y - VIA_PAD[1] / 2)
+    row.box(cell, row.METAL1, RD_VSS_X - VIA_PAD[0] / 2, RD_VSS_Y - VIA_PAD[1] / 2,
+            rd_gate_x + LINE / 2, RD_VSS_Y + VIA_PAD[1] / 2)
+    rail_via(cell, RD_VSS_X, RD_VSS_Y)
     return cell
 
 
-def chain(cell):
-    """XNOR chain device between BLB and the compare rows, gate C."""
-    top = LOWER_N_Y + CHAIN_W
-    strip(cell, LOWER_N_Y, top, CHAIN_TOP_X, CHAIN_BOT_X)
-    contact_y = STORE_Y
+def chain(cell, bottom_to_edge):
+    """XNOR chain device in the riser space, gate C from below."""
+    gate_x = (CHAIN_TOP_X + CHAIN_BOT_X) / 2
+    strip(cell, CHAIN_Y, CHAIN_W, CHAIN_TOP_X, CHAIN_BOT_X)
+    gate(cell, gate_x, GATE_C_Y, CHAIN_Y + CHAIN_W / 2 + CAP)
+    cut(cell, gate_x, GATE_C_Y, diffusion=False)
+    hline(cell, row.METAL1, GATE_C_Y, C_X - LINE / 2, gate_x + CONT / 2 + 0.05)
     for x in (CHAIN_TOP_X, CHAIN_BOT_X):
-        contact(cell, x, contact_y)
-    gate(cell, CHAIN_GATE_X, LOWER_N_Y - CAP, C_CONTACT_Y)
-    contact(cell, CHAIN_GATE_X, C_CONTACT_Y, diffusion=False)
-    hline(cell, row.METAL1, C_CONTACT_Y, CHAIN_GATE_X - LINE / 2, C_X)
-    via1(cell, C_X, C_CONTACT_Y)
+        rect(cell, row.CONT, x, CHAIN_Y, CONT, CONT)
+    line_end(cell, CHAIN_TOP_X, CHAIN_Y)
 
-    # TOP to the left edge on the chain band
+    # TOP from the left side on the chain band
     band = row.CHAIN_Y
-    vline(cell, row.METAL1, CHAIN_TOP_X, band[0], contact_y)
+    vline(cell, row.METAL1, CHAIN_TOP_X, CHAIN_Y - CONT / 2, band[1])
     row.box(cell, row.METAL1, 0, band[0], CHAIN_TOP_X + LINE / 2, band[1])
-    row.label(cell, row.METAL1, "TOP", 0.10, sum(band) / 2)
-    return contact_y
+    if bottom_to_edge:
+        vline(cell, row.METAL1, CHAIN_BOT_X, CHAIN_Y - CONT / 2, band[1])
+        line_end(cell, CHAIN_BOT_X, CHAIN_Y)
+        row.box(cell, row.METAL1, CHAIN_BOT_X - LINE / 2, band[0], PITCH, band[1])
 
 
 def draw_xnor(layout):
     """C = D ? SL : SLB, driving one device of the segment-1 chain."""
     cell = layout.create_cell("cam_xnor")
-    common(cell, "SLB", "SL", C_CONTACT_Y)
-    contact_y = chain(cell)
-
-    # BOT to the right edge
-    band = row.CHAIN_Y
-    vline(cell, row.METAL1, CHAIN_BOT_X, band[0], contact_y)
-    row.box(cell, row.METAL1, CHAIN_BOT_X - LINE / 2, band[0], PITCH, band[1])
-    row.label(cell, row.METAL1, "BOT", PITCH - 0.10, sum(band) / 2)
+    common(cell, "SLB", "SL")
+    tracks(cell, PITCH, foot=PITCH)
+    chain(cell, bottom_to_edge=True)
     return cell
 
 
 def draw_xnor_foot(layout):
-    """Bit 0: the chain's BOT rises to the FOOT track instead."""
+    """Bit 0: the chain's BOT rises to FOOT instead of the right side."""
     cell = layout.create_cell("cam_xnor_foot")
-    common(cell, "SLB", "SL", C_CONTACT_Y)
-    contact_y = chain(cell)
-
-    hline(cell, row.METAL1, contact_y, CHAIN_BOT_X, C_X)
-    stack(cell, C_X, contact_y, row.FOOT_Y, row.FOOT_Y, "BOT")
+    common(cell, "SLB", "SL")
+    end = VIA / 2 + 0.05
+    tracks(cell, PITCH, foot=CHAIN_BOT_X + end)
+    chain(cell, bottom_to_edge=False)
+    rect(cell, row.METAL1, CHAIN_BOT_X, CHAIN_Y, PAD, PAD)
+    rect(cell, row.VIA1, CHAIN_BOT_X, CHAIN_Y, VIA, VIA)
+    row.box(cell, row.METAL2, CHAIN_BOT_X - PAD / 2, row.FOOT_Y - 0.22,
+            CHAIN_BOT_X + PAD / 2, row.FOOT_Y + 0.28)
+    rect(cell, row.VIA2, CHAIN_BOT_X, row.FOOT_Y, VIA, VIA)
     return cell
 
 
