@@ -207,8 +207,10 @@ def common(cell, left_line, right_line):
         low, high = y - VIA_PAD[1] / 2, y + VIA_PAD[1] / 2
         row.box(cell, row.METAL1, C2 - 0.285, low, C2 + 0.145, high)
         row.box(cell, row.METAL1, C4 - 0.225, low, C4 + 0.225, high)
-    row.box(cell, row.METAL1, C6 - 0.145, COMPARE_N_Y - VIA_PAD[1] / 2, C6 + 0.20,
+    row.box(cell, row.METAL1, C6 - 0.145, COMPARE_N_Y - VIA_PAD[1] / 2, C6 + 0.17,
             CROSS_D_Y - 0.19)
+    row.box(cell, row.METAL1, C6 - 0.165, COMPARE_N_Y - VIA_PAD[1] / 2, C6,
+            COMPARE_N_Y + VIA_PAD[1] / 2)
     row.box(cell, row.METAL1, C6 - 0.145, COMPARE_P_Y - VIA_PAD[1] / 2, C6 + 0.285,
             COMPARE_P_Y + VIA_PAD[1] / 2)
     vline(cell, row.METAL2, C4, COMPARE_N_Y - VIA / 2 - 0.05, COMPARE_P_Y + VIA / 2 + 0.05, COLUMN)
