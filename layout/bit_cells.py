@@ -29,7 +29,6 @@ VIA        = 0.19
 LINE       = 0.16          # Metal1 line
 COLUMN     = 0.20          # Metal2 line
 VIA_PAD    = (0.29, 0.21)  # Metal1 under a Via1, end caps left and right
-STACK_PAD  = (0.20, 0.72)  # Metal2 and Metal3 around a via stack
 
 # ---------------------------------------------------------------------------
 # Columns, x of centre
@@ -52,14 +51,23 @@ BLB_X      = C8 - 0.10
 LEFT_X     = C2            # SL of an XOR cell, SLB of an XNOR cell
 RIGHT_X    = C6
 
-# Riser group right of BLB. RD is PDN moved by (-RISER_STEP, RM_Y - M2_Y), so
+# Riser group right of BLB. RD is PDN moved by (REPLICA_DX, RM_Y - M2_Y), so
 # that the RM and RMX risers are copies of the M2 and TAIL risers. Every
-# riser keeps 0.6 from the search-line shapes (SLB Metal1 at 2.045, SL of
-# the next cell at 4.615).
-DRAIN_X    = 3.215         # PDN drain, M2 stack
-SOURCE_X   = DRAIN_X + 2 * 0.255
+# riser keeps 0.6 from the search-line shapes (SLB Metal1 at 2.07, SL of the
+# next cell at 4.475).
+# The drain and source Metal1 of a pull-down must not face each other: side
+# by side they gave most of the M2-TAIL coupling. The source contact sits in
+# a dogbone above the channel row, the drain pad stays below it, and the TAIL
+# via rises clear of the drain stack's pads.
+DRAIN_X    = 3.20          # PDN drain contact
+STACK_X    = DRAIN_X - 0.015
+SOURCE_X   = DRAIN_X + 0.255 + 0.285
+SOURCE_RISE = 0.25         # source contact above the channel; RD's dogbone ends 0.31 below NWell
+VIA_RISE   = 0.55          # TAIL via above the channel, clear of the drain stack pads
+DRAIN_PAD  = (0.145, 0.13, 0.145, 0.185)   # Metal1 left, right, below, above the drain contact
+STACK_PADS = (0.33, 0.39)  # Metal2 and Metal3 below and above the track
 REPLICA_DX = -0.41
-RD_VSS_X   = DRAIN_X + REPLICA_DX      # VSS column for the replica gate, under the RM stack
+RD_VSS_X   = 2.745         # VSS column for the replica gate, under the RM stack
 C_X        = 2.38          # C down from the compare rows, clear of the RM stack
 
 CHAIN_TOP_X = 2.80
@@ -83,9 +91,10 @@ JOG_UP_D_Y = 4.60
 STORE_P_Y  = 5.05
 
 WL_Y       = sum(row.WL_STRAP) / 2
-GATE_C_Y   = 1.20          # PDN or chain gate contact, C arrives here
+GATE_C_Y   = 1.20          # chain gate contact, C arrives here
+PDN_GATE_Y = 1.25          # PDN gate contact, above the drain pad
 RD_GATE_Y  = 1.85
-RD_VSS_Y   = 1.60
+RD_VSS_Y   = 1.655
 CHAIN_Y    = 1.67
 
 POLY_BOTTOM = STORE_N_Y - STORE_N_W / 2 - CAP
@@ -133,24 +142,34 @@ def strip(cell, y, width, x1, x2):
     row.box(cell, row.ACTIV, x1 - PAD / 2, y - width / 2, x2 + PAD / 2, y + width / 2)
 
 
-def stack(cell, x, y):
-    """Contact to Metal4: the drain riser of PDN (M2) and of RD (RM)."""
-    cut(cell, x, y)
-    rect(cell, row.METAL1, x, y, PAD, PAD)
+def pull_down(cell, x, y, track_y):
+    """Channel row, drain stack to Metal4 at y and source riser to track_y."""
+    source_x = x + SOURCE_X - DRAIN_X
+    source_y = y + SOURCE_RISE
+    strip(cell, y, DEVICE_W, x, source_x)
+    row.box(cell, row.ACTIV, source_x - PAD / 2, y - DEVICE_W / 2,
+            source_x + PAD / 2, source_y + PAD / 2)
+    rect(cell, row.CONT, x, y, CONT, CONT)
+    rect(cell, row.CONT, source_x, source_y, CONT, CONT)
+
+    # drain stack
+    left, right, below, above = DRAIN_PAD
+    row.box(cell, row.METAL1, x - left, y - below, x + right, y + above)
+    stack_x = x + STACK_X - DRAIN_X
     for layer in (row.VIA1, row.VIA2, row.VIA3):
-        rect(cell, layer, x, y, VIA, VIA)
+        rect(cell, layer, stack_x, y, VIA, VIA)
     for layer in (row.METAL2, row.METAL3):
-        rect(cell, layer, x, y, *STACK_PAD)
+        row.box(cell, layer, stack_x - COLUMN / 2, y - STACK_PADS[0],
+                stack_x + COLUMN / 2, y + STACK_PADS[1])
 
-
-def riser(cell, x, y, track_y):
-    """Contact, Via1 and a Metal2 riser up to a Metal3 track: TAIL and RMX."""
-    cut(cell, x, y)
-    rect(cell, row.METAL1, x, y, PAD, PAD)
-    rect(cell, row.VIA1, x, y, VIA, VIA)
+    # source riser
+    via_y = y + VIA_RISE
     end = VIA / 2 + 0.05
-    vline(cell, row.METAL2, x, y - end, track_y + end, COLUMN)
-    rect(cell, row.VIA2, x, track_y, VIA, VIA)
+    vline(cell, row.METAL1, source_x, source_y - CONT / 2 - 0.05, via_y)
+    rect(cell, row.METAL1, source_x, via_y, VIA + 0.02, VIA + 0.10)
+    rect(cell, row.VIA1, source_x, via_y, VIA, VIA)
+    vline(cell, row.METAL2, source_x, via_y - end, track_y + end, COLUMN)
+    rect(cell, row.VIA2, source_x, track_y, VIA, VIA)
 
 
 def rail_via(cell, x, y):
@@ -177,7 +196,7 @@ def tracks(cell, width, foot=None):
 # Common part: storage, compare gates, word line
 # ---------------------------------------------------------------------------
 
-def common(cell, left_line, right_line):
+def common(cell, left_line, right_line, gate_y=GATE_C_Y):
     row.frame(cell, PITCH)
     row.box(cell, row.METAL1, 0, row.WL_STRAP[0], PITCH, row.WL_STRAP[1])
 
@@ -261,7 +280,7 @@ def common(cell, left_line, right_line):
     # C to the riser group: Via1 on the C column, then down beside BLB
     via1(cell, C4, C_Y)
     row.box(cell, row.METAL1, C4, C_Y - VIA_PAD[1] / 2, C_X + LINE / 2, C_Y + VIA_PAD[1] / 2)
-    vline(cell, row.METAL1, C_X, C_Y, GATE_C_Y - LINE / 2)
+    vline(cell, row.METAL1, C_X, C_Y, gate_y - LINE / 2)
 
     # column lines
     columns = {"BL": BL_X, "BLB": BLB_X, left_line: LEFT_X, right_line: RIGHT_X}
@@ -277,31 +296,29 @@ def common(cell, left_line, right_line):
 def draw_xor(layout):
     """C = D ? SLB : SL, with the M2 pull-down and the replica drain."""
     cell = layout.create_cell("cam_xor")
-    common(cell, "SL", "SLB")
+    common(cell, "SL", "SLB", PDN_GATE_Y)
     tracks(cell, PITCH)
 
-    # PDN: M2, gate C, TAIL
-    gate_x = (DRAIN_X + SOURCE_X) / 2
-    strip(cell, row.M2_Y, DEVICE_W, DRAIN_X, SOURCE_X)
-    gate(cell, gate_x, row.M2_Y - DEVICE_W / 2 - CAP, GATE_C_Y)
-    cut(cell, gate_x, GATE_C_Y, diffusion=False)
-    hline(cell, row.METAL1, GATE_C_Y, C_X - LINE / 2, gate_x + CONT / 2 + 0.05)
-    stack(cell, DRAIN_X, row.M2_Y)
-    riser(cell, SOURCE_X, row.M2_Y, row.TAIL_Y)
+    # PDN: M2, gate C, TAIL; the gate contact sits over the drain pad
+    gate_x = DRAIN_X + 0.255
+    pull_down(cell, DRAIN_X, row.M2_Y, row.TAIL_Y)
+    gate(cell, gate_x, row.M2_Y - DEVICE_W / 2 - CAP, PDN_GATE_Y + LENGTH / 2)
+    cut(cell, DRAIN_X, PDN_GATE_Y, diffusion=False)
+    row.box(cell, row.GATPOLY, DRAIN_X, PDN_GATE_Y - PAD / 2, gate_x + LENGTH / 2, PDN_GATE_Y + PAD / 2)
+    hline(cell, row.METAL1, PDN_GATE_Y, C_X - LINE / 2, DRAIN_X + CONT / 2 + 0.05)
 
     # RD: the same device moved, gate VSS
     dy = row.RM_Y - row.M2_Y
     rd_gate_x = gate_x + REPLICA_DX
-    strip(cell, row.RM_Y, DEVICE_W, DRAIN_X + REPLICA_DX, SOURCE_X + REPLICA_DX)
+    pull_down(cell, DRAIN_X + REPLICA_DX, row.RM_Y, row.TAIL_Y + dy)
     gate(cell, rd_gate_x, RD_GATE_Y, row.RM_Y + DEVICE_W / 2 + CAP)
-    stack(cell, DRAIN_X + REPLICA_DX, row.M2_Y + dy)
-    riser(cell, SOURCE_X + REPLICA_DX, row.M2_Y + dy, row.TAIL_Y + dy)
 
     # replica gate to VSS through its own column from the rail
+    pad = (VIA + 0.02, VIA + 0.10)
     cut(cell, rd_gate_x, RD_GATE_Y, diffusion=False)
-    vline(cell, row.METAL1, rd_gate_x, RD_GATE_Y + CONT / 2 + 0.05, RD_VSS_Y - VIA_PAD[1] / 2)
-    row.box(cell, row.METAL1, RD_VSS_X - VIA_PAD[0] / 2, RD_VSS_Y - VIA_PAD[1] / 2,
-            rd_gate_x + LINE / 2, RD_VSS_Y + VIA_PAD[1] / 2)
+    vline(cell, row.METAL1, rd_gate_x, RD_GATE_Y + CONT / 2 + 0.05, RD_VSS_Y - pad[1] / 2)
+    rect(cell, row.METAL1, RD_VSS_X, RD_VSS_Y, *pad)
+    row.box(cell, row.METAL1, RD_VSS_X, RD_VSS_Y - pad[1] / 2, rd_gate_x, RD_VSS_Y + pad[1] / 2)
     rail_via(cell, RD_VSS_X, RD_VSS_Y)
     return cell
 
