@@ -65,10 +65,10 @@ SOURCE_X   = DRAIN_X + 0.255 + 0.285
 SOURCE_RISE = 0.25         # source contact above the channel; RD's dogbone ends 0.31 below NWell
 VIA_RISE   = 0.55          # TAIL via above the channel, clear of the drain stack pads
 DRAIN_PAD  = (0.145, 0.13, 0.145, 0.185)   # Metal1 left, right, below, above the drain contact
-STACK_PADS = (0.33, 0.39)  # Metal2 and Metal3 below and above the track
+STACK_PAD  = (0.10, 0.28, 0.19)   # Metal2 and Metal3 left and right of the stack, half height
 REPLICA_DX = -0.41
-RD_VSS_X   = 2.745         # VSS column for the replica gate, under the RM stack
-C_X        = 2.38          # C down from the compare rows, clear of the RM stack
+RD_TIE_X   = 2.95          # replica gate to the middle shield
+C_X        = 2.33          # C down from the compare rows, clear of the RM stack
 
 CHAIN_TOP_X = 2.80
 CHAIN_BOT_X = CHAIN_TOP_X + 2 * 0.255
@@ -94,7 +94,6 @@ WL_Y       = sum(row.WL_STRAP) / 2
 GATE_C_Y   = 1.20          # chain gate contact, C arrives here
 PDN_GATE_Y = 1.25          # PDN gate contact, above the drain pad
 RD_GATE_Y  = 1.85
-RD_VSS_Y   = 1.655
 CHAIN_Y    = 1.67
 
 POLY_BOTTOM = STORE_N_Y - STORE_N_W / 2 - CAP
@@ -158,9 +157,9 @@ def pull_down(cell, x, y, track_y):
     stack_x = x + STACK_X - DRAIN_X
     for layer in (row.VIA1, row.VIA2, row.VIA3):
         rect(cell, layer, stack_x, y, VIA, VIA)
+    left, right, half = STACK_PAD
     for layer in (row.METAL2, row.METAL3):
-        row.box(cell, layer, stack_x - COLUMN / 2, y - STACK_PADS[0],
-                stack_x + COLUMN / 2, y + STACK_PADS[1])
+        row.box(cell, layer, stack_x - left, y - half, stack_x + right, y + half)
 
     # source riser
     via_y = y + VIA_RISE
@@ -313,13 +312,18 @@ def draw_xor(layout):
     pull_down(cell, DRAIN_X + REPLICA_DX, row.RM_Y, row.TAIL_Y + dy)
     gate(cell, rd_gate_x, RD_GATE_Y, row.RM_Y + DEVICE_W / 2 + CAP)
 
-    # replica gate to VSS through its own column from the rail
+    # replica gate to VSS from the middle shield, between the M2 and RM stacks
+    shield_y = row.SHIELD_YS[1]
     pad = (VIA + 0.02, VIA + 0.10)
+    via_y = shield_y + 0.095
     cut(cell, rd_gate_x, RD_GATE_Y, diffusion=False)
-    vline(cell, row.METAL1, rd_gate_x, RD_GATE_Y + CONT / 2 + 0.05, RD_VSS_Y - pad[1] / 2)
-    rect(cell, row.METAL1, RD_VSS_X, RD_VSS_Y, *pad)
-    row.box(cell, row.METAL1, RD_VSS_X, RD_VSS_Y - pad[1] / 2, rd_gate_x, RD_VSS_Y + pad[1] / 2)
-    rail_via(cell, RD_VSS_X, RD_VSS_Y)
+    vline(cell, row.METAL1, rd_gate_x, RD_GATE_Y + CONT / 2 + 0.05, via_y - pad[1] / 2)
+    row.box(cell, row.METAL1, RD_TIE_X - pad[0] / 2, via_y - pad[1] / 2, rd_gate_x + LINE / 2, via_y + pad[1] / 2)
+    rect(cell, row.VIA1, RD_TIE_X, via_y, VIA, VIA)
+    for layer in (row.VIA2, row.VIA3):
+        rect(cell, layer, RD_TIE_X, shield_y, VIA, VIA)
+    rect(cell, row.METAL2, RD_TIE_X, shield_y + 0.03, 0.38, 0.38)
+    rect(cell, row.METAL3, RD_TIE_X, shield_y, 0.38, 0.38)
     return cell
 
 
