@@ -15,7 +15,14 @@ import bit_cells  # noqa: E402
 # then segment 2 (bit 15 at the far end of M2).
 SEGMENT_1 = [3, 2, 1, 0]
 SEGMENT_2 = list(range(4, 16))
-END_WIDTH = 1.00
+END_WIDTH = 2.40
+
+# End cell, x from its left side. Each RMX trim finger is (x, bottom); the
+# first faces the VSS strap, the last the VDD strap, the middle one both.
+VSS_STRAP_X     = 0.91
+VDD_STRAP_X     = 1.73
+TRIM_VDD_BOTTOM = 3.40
+TRIM_FINGERS    = [(0.50, 4.10), (1.32, 3.40), (2.14, 4.00)]
 
 # ---------------------------------------------------------------------------
 # Cells
@@ -27,20 +34,37 @@ def place(top, cell, x):
 
 
 def end_cell(layout):
-    """Ties the three Metal4 shields to VSS at the far end of the row."""
+    """Supply straps, shield ties and the RMX trim at the far end of the row."""
     cell = layout.create_cell("cam_word_end")
     row.frame(cell, END_WIDTH)
-    row.shields(cell, 0, END_WIDTH / 2 + 0.145)
+    half = bit_cells.COLUMN / 2
+    end = bit_cells.VIA / 2 + 0.05
+    row.shields(cell, 0, VSS_STRAP_X + end)
 
-    # one Metal2 column from the rail, with a stack at each shield
-    x = END_WIDTH / 2
-    top = row.SHIELD_YS[-1]
-    bit_cells.vline(cell, row.METAL2, x, -0.145, top + 0.145, bit_cells.COLUMN)
-    bit_cells.rect(cell, row.VIA1, x, 0, bit_cells.VIA, bit_cells.VIA)
+    # supply straps, edge to edge, each with its via centred on its own rail
+    for x, rail_y in ((VSS_STRAP_X, 0), (VDD_STRAP_X, row.HEIGHT)):
+        bit_cells.vline(cell, row.METAL2, x, -end, row.HEIGHT + end, bit_cells.COLUMN)
+        bit_cells.rect(cell, row.VIA1, x, rail_y, bit_cells.VIA, bit_cells.VIA)
+
+    # VSS strap to the three shields, with a Metal3 column beside the trim
+    column_top = row.RMX_Y - row.TRACK_WIDTH / 2 - 0.21
+    bit_cells.vline(cell, row.METAL3, VSS_STRAP_X, -0.25, column_top, bit_cells.COLUMN)
     for y in row.SHIELD_YS:
-        bit_cells.rect(cell, row.METAL3, x, y, 0.29, 0.50)
-        bit_cells.rect(cell, row.VIA2, x, y, bit_cells.VIA, bit_cells.VIA)
-        bit_cells.rect(cell, row.VIA3, x, y, bit_cells.VIA, bit_cells.VIA)
+        bit_cells.rect(cell, row.VIA2, VSS_STRAP_X, y, bit_cells.VIA, bit_cells.VIA)
+        bit_cells.rect(cell, row.VIA3, VSS_STRAP_X, y, bit_cells.VIA, bit_cells.VIA)
+
+    # RMX trim. The TAIL riser runs over the substrate and its track crosses
+    # the compare columns, while the RMX riser runs over the well, so RMX is
+    # short of TAIL's load; fingers on Metal2 and Metal3 make it up against the
+    # straps. Re-tune the finger bottoms on the extracted row after any change.
+    bit_cells.vline(cell, row.METAL3, VDD_STRAP_X, TRIM_VDD_BOTTOM, column_top, bit_cells.COLUMN)
+    for y in (TRIM_VDD_BOTTOM + end, column_top - end):
+        bit_cells.rect(cell, row.VIA2, VDD_STRAP_X, y, bit_cells.VIA, bit_cells.VIA)
+    row.track(cell, row.METAL3, row.RMX_Y, 0, TRIM_FINGERS[-1][0] + half)
+    for x, bottom in TRIM_FINGERS:
+        for layer in (row.METAL2, row.METAL3):
+            bit_cells.vline(cell, layer, x, bottom, row.RMX_Y + end, bit_cells.COLUMN)
+        bit_cells.rect(cell, row.VIA2, x, row.RMX_Y, bit_cells.VIA, bit_cells.VIA)
     return cell
 
 
