@@ -61,7 +61,7 @@ RIGHT_X    = C6
 # via rises clear of the drain stack's pads.
 DRAIN_X    = 3.20          # PDN drain contact
 STACK_X    = DRAIN_X - 0.015
-SOURCE_X   = DRAIN_X + 0.255 + 0.285
+SOURCE_X   = DRAIN_X + SIDE_STEP + STEP   # the raised source pad is a dogbone
 SOURCE_RISE = 0.25         # source contact above the channel; RD's dogbone ends 0.31 below NWell
 VIA_RISE   = 0.55          # TAIL via above the channel, clear of the drain stack pads
 DRAIN_PAD  = (0.145, 0.13, 0.145, 0.185)   # Metal1 left, right, below, above the drain contact
@@ -299,7 +299,7 @@ def draw_xor(layout):
     tracks(cell, PITCH)
 
     # PDN: M2, gate C, TAIL; the gate contact sits over the drain pad
-    gate_x = DRAIN_X + 0.255
+    gate_x = DRAIN_X + SIDE_STEP
     pull_down(cell, DRAIN_X, row.M2_Y, row.TAIL_Y)
     gate(cell, gate_x, row.M2_Y - DEVICE_W / 2 - CAP, PDN_GATE_Y + LENGTH / 2)
     cut(cell, DRAIN_X, PDN_GATE_Y, diffusion=False)
@@ -322,7 +322,7 @@ def draw_xor(layout):
     rect(cell, row.VIA1, RD_TIE_X, via_y, VIA, VIA)
     for layer in (row.VIA2, row.VIA3):
         rect(cell, layer, RD_TIE_X, shield_y, VIA, VIA)
-    rect(cell, row.METAL2, RD_TIE_X, shield_y + 0.03, 0.38, 0.38)
+    rect(cell, row.METAL2, RD_TIE_X, shield_y + 0.03, 0.38, 0.38)   # raised to enclose the Via1
     rect(cell, row.METAL3, RD_TIE_X, shield_y, 0.38, 0.38)
     return cell
 
