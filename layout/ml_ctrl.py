@@ -2,524 +2,453 @@
 # ml_ctrl.py    layout of the match-line control cell
 # ---------------------------------------------------------------------------
 
-import pathlib
+import os
 import sys
 
 import klayout.db as db
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import row  # noqa: E402
-from row import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, VIA1, VIA2  # noqa: E402
+from row import ACTIV, CONT, GATPOLY, METAL1, METAL2, METAL3, METAL4, VIA1, VIA2, VIA3  # noqa: E402
 
 # ---------------------------------------------------------------------------
-# device sizes, um
+# Rules, um
 # ---------------------------------------------------------------------------
 
-GATE_L      = 0.13
-
-P1_W        = 0.30
-P2_W        = 0.50
-P3_W        = 0.30
-P4_W        = 0.30
-PR_W        = 0.50
-M1P_W       = 0.30
-M1N_W       = 0.30
-EVP_W       = 0.30
-EVN_W       = 0.80              # at most 1.00 in two fingers over the off drains
-EVN_FINGERS = 2
-N1_W        = 1.00
-N2_W        = 0.60              # N2 and its replica XRN2
-N3_W        = 0.60
-N4_W        = 0.60
-PULLDOWN_W  = 0.20              # XRPD and the twelve off drains XRJ1 to XRJC
-PULLDOWN_L  = 0.18
-OFF_DRAINS  = 12
-LOAD_W      = 1.50              # XRC
-LOAD_L      = 0.80              # at most 1.05 under M1N
-
-# ---------------------------------------------------------------------------
-# rules and track plan, um
-# ---------------------------------------------------------------------------
-
-CUT          = 0.16             # Cont
-VIA          = 0.19             # Via1 and Via2
+GATE_L       = 0.13
+CUT          = 0.16
+VIA          = 0.19
 CUT_PITCH    = 0.34
 ENCLOSURE    = 0.07             # Activ and GatPoly around Cont
 CUT_TO_GATE  = 0.11
-CUT_TO_ACTIV = 0.14             # poly contact
-END          = ENCLOSURE + CUT + CUT_TO_GATE       # contacted end of a strip
-MIDDLE       = 2 * CUT_TO_GATE + CUT               # contacted region between gates
-ACTIV_SPACE  = 0.21
+NARROW_STEP  = 0.14             # Cont to gate where the Activ widens into a pad
+END          = ENCLOSURE + CUT + CUT_TO_GATE
+MIDDLE       = 2 * CUT_TO_GATE + CUT
+OPEN         = 0.38             # uncontacted diffusion between two gates
+PAD          = 0.30             # Activ or GatPoly around a Cont
 END_CAP      = 0.18
-NARROW       = 0.07             # a dogbone steps out this far from its gate
-MIN_COLUMN   = 0.73             # Metal2 area 0.144 at 0.20 wide
+CAP          = 0.05             # metal beyond a cut along a line
+LINE         = 0.16             # Metal1
+TRACK        = 0.21             # Metal1 tracks that carry Via1
+COLUMN       = 0.20             # Metal2, Metal3 and Metal4
+MIN_COLUMN   = 0.72             # Metal2 area at 0.20 wide
+STACK_PAD    = 0.38             # Metal3 square under a Via3
 
-NMOS_BOTTOM, NMOS_TOP = row.NMOS_REGION
-PMOS_TOP = row.PMOS_REGION[1]
+NMOS_FLOOR   = 0.48             # channels of NMOS start here
+PMOS_CEILING = 5.15             # and of PMOS end here
 
-TRACK_A   = (3.25, 3.41)        # Metal1 tracks between the NMOS and PMOS rows
-TRACK_B   = (3.62, 3.83)
-TRACK_PRE = (4.02, 4.23)
+# ---------------------------------------------------------------------------
+# Sizes, um
+# ---------------------------------------------------------------------------
 
-WIDTH = 9.35
+ML_STACK_W = 0.90               # N4 and N3
+P3_W       = 0.30               # P3 and P4
+P2_W       = 0.50
+EVN_W      = 1.20               # per finger, two fingers
+EVP_W      = 1.00
+EVQ_W      = 0.15
+KR_W       = 0.15
+KR_L       = 0.20
+PR_W       = 0.50
+RPD_W      = 0.30
+TAIL_W     = 1.00               # XRN2 and N2
+N1_W       = 1.00
+P1_W       = 0.30
+M1_INV_W   = 0.45
 
-# PRE crosses the cell on Metal2 between the TAIL and RM risers. Beside the
-# ML risers of this cell and of ml_sense it kicked a held ML about 0.15 V
-# above VDD at ff_hot. N1 takes PRE over a Metal3 bridge along the VSS rail.
-PRE_X        = 6.58
-PRE_BRIDGE_Y = 0.25
-N1_GATE_X    = 0.30
+# ---------------------------------------------------------------------------
+# Floor plan, um
+# ---------------------------------------------------------------------------
 
-# P+ Activ keeps this far from the cell sides, where the frame's pSD and
-# NWell end when the cell is checked alone
-PMOS_INSET = 0.18
+# Left to right: the ML stack and P2 (ML and M2 only), the late-evaluate
+# gate, the replica pull-down with PR and its keeper above, XRN2 and N2 on
+# one strip, the PRE column, N1 and P1, and the M1 inverter at the edge.
+ML_X      = 0.30
+P2_X      = 1.83
+EVL_X     = 3.20
+EVQ_CUT_X = 4.37                # EVQ's EVL contact, over the right EVN drain
+KR_CUT_X  = 5.45
+RPD_X     = 4.73
+PR_X      = 6.75
+TAIL_X    = 6.26
+PRE_X     = 7.90
+N1_X      = 8.20
+INV_X     = 9.22
+WIDTH     = 10.30
 
-
-def centre(span):
-    return (span[0] + span[1]) / 2
+# Metal1 tracks between the rows, centre y. M1 runs on the chain band.
+EVL_Y     = 1.90
+M2_Y      = 2.45                # ML stack only
+M1B_Y     = 2.45                # right half only, far from the M2 jumper
+RM_Y      = 3.00
+M1_Y      = sum(row.CHAIN_Y) / 2
+PRE_Y     = 3.88
+KR_GATE_Y = 4.50                # EVL to the keeper gate
+RPD_GATE_Y = 1.75               # VDD to the replica pull-down gates
+RMX_JOIN_Y = 0.63
 
 
 # ---------------------------------------------------------------------------
-# drawing helpers
+# Drawing helpers
 # ---------------------------------------------------------------------------
 
 def rect(cell, layer, x1, y1, x2, y2):
     row.box(cell, layer, min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
 
 
+def square(cell, layer, x, y, size):
+    rect(cell, layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def hline(cell, layer, y, x1, x2, width):
+    rect(cell, layer, x1, y - width / 2, x2, y + width / 2)
+
+
+def vline(cell, layer, x, y1, y2, width):
+    rect(cell, layer, x - width / 2, y1, x + width / 2, y2)
+
+
+def channel(side, width):
+    """y span of a channel of this width on its side of the row."""
+    if side == "n":
+        return NMOS_FLOOR, NMOS_FLOOR + width
+    return PMOS_CEILING - width, PMOS_CEILING
+
+
 def cut_column(cell, x, y1, y2):
-    """Contacts centred on x, spread over an Activ edge span y1 to y2."""
+    """Contacts centred on x over the diffusion span y1 to y2, with their Metal1."""
     count = int((y2 - y1 - 2 * ENCLOSURE - CUT) / CUT_PITCH + 1e-6) + 1
     start = (y1 + y2 - (count - 1) * CUT_PITCH - CUT) / 2
-    spans = []
     for index in range(count):
         y = start + index * CUT_PITCH
         rect(cell, CONT, x - CUT / 2, y, x + CUT / 2, y + CUT)
-        spans.append((y, y + CUT))
-    return spans
+    low, high = start - CAP, start + (count - 1) * CUT_PITCH + CUT + CAP
+    rect(cell, METAL1, x - LINE / 2, low, x + LINE / 2, high)
+    return low, high
 
 
-def strip(cell, x, y1, y2, pattern):
-    """Gates on one Activ strip with vertical poly and end caps.
+def strip(cell, x, side, width, items, length=GATE_L):
+    """One Activ strip of gates with vertical poly.
 
-    pattern alternates regions ("c" contacted, "o" open) and gate lengths.
-    Returns the region centres, gate centres, contact spans and right edge.
+    items alternate regions and gates: a region is "c" (contacted) or "o"
+    (open), a gate is "g". Returns the region centres, gate centres, the
+    Metal1 spans of the contacts and the right end.
     """
-    regions, gates, contacts = [], [], []
+    y1, y2 = channel(side, width)
+    regions, gates = [], []
     position = x
-    for index, item in enumerate(pattern):
-        if isinstance(item, str):
-            outer = index in (0, len(pattern) - 1)
-            length = END if outer else MIDDLE
-            if index == 0:
-                middle = position + ENCLOSURE + CUT / 2
-            elif outer:
-                middle = position + CUT_TO_GATE + CUT / 2
-            else:
-                middle = position + length / 2
-            regions.append(middle)
-            contacts.append(cut_column(cell, middle, y1, y2) if item == "c" else [])
+    for index, item in enumerate(items):
+        if item == "g":
+            gates.append(position + length / 2)
             position += length
+            continue
+        outer = index in (0, len(items) - 1)
+        size = END if outer and item == "c" else MIDDLE if item == "c" else OPEN
+        if index == 0:
+            middle = position + ENCLOSURE + CUT / 2
+        elif outer:
+            middle = position + CUT_TO_GATE + CUT / 2
         else:
-            gates.append(position + item / 2)
-            rect(cell, GATPOLY, position, y1 - END_CAP, position + item, y2 + END_CAP)
-            position += item
+            middle = position + size / 2
+        regions.append(middle)
+        position += size
     rect(cell, ACTIV, x, y1, position, y2)
-    return regions, gates, contacts, position
+    spans = []
+    for item, middle in zip([i for i in items if i != "g"], regions):
+        spans.append(cut_column(cell, middle, y1, y2) if item == "c" else None)
+    return regions, gates, spans, position
+
+
+def narrow(cell, x, side, width, length):
+    """A device under 0.30 wide: contact pads left and right of one gate.
+
+    x is the left contact. Returns the right contact and the gate centre.
+    """
+    y1, y2 = channel(side, width)
+    pad_y1, pad_y2 = (y1, y1 + PAD) if side == "n" else (y2 - PAD, y2)
+    gate = x + CUT / 2 + NARROW_STEP + length / 2
+    right = gate + length / 2 + NARROW_STEP + CUT / 2
+    rect(cell, ACTIV, x + PAD / 2, y1, right - PAD / 2, y2)
+    for cx in (x, right):
+        rect(cell, ACTIV, cx - PAD / 2, pad_y1, cx + PAD / 2, pad_y2)
+        cy = (pad_y1 + pad_y2) / 2
+        square(cell, CONT, cx, cy, CUT)
+        rect(cell, METAL1, cx - LINE / 2, cy - CUT / 2 - CAP, cx + LINE / 2, cy + CUT / 2 + CAP)
+    return right, gate
+
+
+def gate(cell, x, y1, y2, length=GATE_L):
+    vline(cell, GATPOLY, x, y1, y2, length)
 
 
 def gate_cut(cell, x, y):
-    """Poly contact centred on (x, y) with its pad."""
-    rect(cell, CONT, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-    pad = CUT / 2 + ENCLOSURE
-    rect(cell, GATPOLY, x - pad, y - pad, x + pad, y + pad)
+    """Poly contact on a track, with its GatPoly pad."""
+    square(cell, GATPOLY, x, y, PAD)
+    square(cell, CONT, x, y, CUT)
 
 
-def via1(cell, x, y):
-    rect(cell, VIA1, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+HPAD = (0.29, TRACK)            # Metal1 around a Via1 on a track
+VPAD = (TRACK, 0.29)            # and on a contact column
 
 
-def via2(cell, x, y):
-    rect(cell, VIA2, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
-
-
-def landing(cell, x, y):
-    """Square 0.30 Metal1 pad for an isolated via, area 0.09."""
-    rect(cell, METAL1, x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+def via1(cell, x, y, pad=HPAD):
+    """Via1 with a Metal1 pad that closes the line ends around it."""
+    rect(cell, METAL1, x - pad[0] / 2, y - pad[1] / 2, x + pad[0] / 2, y + pad[1] / 2)
+    square(cell, VIA1, x, y, VIA)
 
 
 def column(cell, x, y1, y2):
-    """Vertical 0.20 Metal2 wire with via end caps of 0.05, long enough for the area rule."""
-    top = max(y1, y2) + VIA / 2 + 0.05
-    bottom = min(min(y1, y2) - VIA / 2 - 0.05, top - MIN_COLUMN)
-    rect(cell, METAL2, x - 0.10, bottom, x + 0.10, top)
+    """Metal2 column between two via centres, long enough for the area rule."""
+    bottom, top = min(y1, y2) - VIA / 2 - CAP, max(y1, y2) + VIA / 2 + CAP
+    if top - bottom < MIN_COLUMN:
+        top = bottom + MIN_COLUMN
+    vline(cell, METAL2, x, bottom, top, COLUMN)
 
 
-def track(cell, span, x1, x2):
-    rect(cell, METAL1, x1, span[0], x2, span[1])
+def up_to_metal4(cell, x, y):
+    """Via2 and Via3 at the end of a Metal2 column."""
+    square(cell, VIA2, x, y, VIA)
+    square(cell, METAL3, x, y, STACK_PAD)
+    square(cell, VIA3, x, y, VIA)
 
 
-def pad(cell, y, x1, x2):
-    """Metal3 pad on a row track."""
-    rect(cell, METAL3, x1, y - row.TRACK_WIDTH / 2, x2, y + row.TRACK_WIDTH / 2)
+def track(cell, layer, y, x1, x2):
+    hline(cell, layer, y, x1, x2, COLUMN)
+
+
+def to_vss(cell, x, span):
+    vline(cell, METAL1, x, row.VSS_RAIL[1] - 0.05, span[1], LINE)
+
+
+def to_vdd(cell, x, span):
+    vline(cell, METAL1, x, span[0], row.VDD_RAIL[0] + 0.05, LINE)
+
+
+def nmos_poly(width, top):
+    return row.NMOS_GATES[0] - END_CAP, max(top, NMOS_FLOOR + width + END_CAP)
+
+
+def pmos_poly(width, bottom):
+    return min(bottom, PMOS_CEILING - width - END_CAP), PMOS_CEILING + END_CAP
 
 
 # ---------------------------------------------------------------------------
-# cell
+# Cell
 # ---------------------------------------------------------------------------
 
 def draw(layout):
     cell = layout.create_cell("ml_ctrl")
     row.frame(cell, WIDTH)
-    vss_rail_top = row.VSS_RAIL[1]
-    vdd_rail = row.VDD_RAIL
-    cap = 0.05
-    a_y, b_y, pre_y = centre(TRACK_A), centre(TRACK_B), centre(TRACK_PRE)
+    row.shields(cell, 0, WIDTH)
+    half = PAD / 2
 
-    def pmos_bottom(width):
-        return PMOS_TOP - width
+    # ---------------------------------------------------------------- ML stack, P3, P4
 
-    # ---------------------------------------------------------------- ML stack
+    # N4 (EVL) on the ML side of N3 (M2). P3 and P4 share ML above, and
+    # P4's gate column is N3's, so M2 reaches both gates in poly.
+    stack, (n4_x, n3_x), stack_spans, _ = strip(cell, ML_X, "n", ML_STACK_W,
+                                                ["c", "g", "o", "g", "c"])
+    top, (p3_x, p4_x), top_spans, _ = strip(cell, ML_X, "p", P3_W, ["c", "g", "c", "g", "c"])
+    ml_low_x, stack_vss_x = stack[0], stack[2]
+    vdd_left_x, ml_high_x, vdd_right_x = top
+    to_vss(cell, stack_vss_x, stack_spans[2])
+    to_vdd(cell, vdd_left_x, top_spans[0])
+    to_vdd(cell, vdd_right_x, top_spans[2])
 
-    # P4 and P3 share the ML drain; N4 sits on the ML side of N3
-    p43, p43_gates, p43_cuts, _ = strip(cell, PMOS_INSET, pmos_bottom(P4_W), PMOS_TOP,
-                                        ["c", GATE_L, "c", GATE_L, "c"])
-    ml_x = p43[1]
-    stack, stack_gates, stack_cuts, stack_right = strip(
-        cell, ml_x - ENCLOSURE - CUT / 2, NMOS_TOP - N4_W, NMOS_TOP,
-        ["c", GATE_L, "o", GATE_L, "c"])
-    n4_x, n3_x = stack_gates
-    vss_x = stack[2]
+    gate(cell, n4_x, *nmos_poly(ML_STACK_W, EVL_Y + half))
+    gate_cut(cell, n4_x, EVL_Y)
+    gate(cell, n3_x, nmos_poly(ML_STACK_W, 0)[0], pmos_poly(P3_W, 0)[1])
+    gate_cut(cell, n3_x, M2_Y)
+    gate(cell, p3_x, *pmos_poly(P3_W, PRE_Y - half))
+    gate_cut(cell, p3_x, PRE_Y)
 
-    # ML down from the Metal3 edge pin to both drains
-    ml_n_y = centre(stack_cuts[0][0])
-    ml_p_y = centre(p43_cuts[1][0])
-    landing(cell, ml_x, ml_n_y)
-    landing(cell, ml_x, ml_p_y)
-    via1(cell, ml_x, ml_n_y)
-    via1(cell, ml_x, ml_p_y)
-    column(cell, ml_x, ml_n_y, ml_p_y)
-    via2(cell, ml_x, row.ML_Y)
-    pad(cell, row.ML_Y, 0.0, ml_x + VIA / 2 + cap)
+    # ML: one Metal2 column from the NMOS drain, a short one from the PMOS
+    # drain, both onto the Metal3 pin at the left side
+    ml_n_y = NMOS_FLOOR + ML_STACK_W - 0.27
+    ml_p_y = PMOS_CEILING - P3_W / 2
+    via1(cell, ml_low_x, ml_n_y, VPAD)
+    column(cell, ml_low_x, ml_n_y, row.ML_Y)
+    via1(cell, ml_high_x, ml_p_y, (PAD, PAD))
+    column(cell, ml_high_x, row.ML_Y, ml_p_y)
+    for x in (ml_low_x, ml_high_x):
+        square(cell, VIA2, x, row.ML_Y, VIA)
+    track(cell, METAL3, row.ML_Y, 0, ml_high_x + VIA / 2 + CAP)
 
-    # M2 gates of P4 and N3 joined on track B
-    p4_x, p3_x = p43_gates
-    rect(cell, GATPOLY, p4_x - GATE_L / 2, b_y, p4_x + GATE_L / 2, pmos_bottom(P4_W))
-    gate_cut(cell, p4_x, b_y)
-    rect(cell, GATPOLY, n3_x - GATE_L / 2, NMOS_TOP, n3_x + GATE_L / 2, b_y)
-    gate_cut(cell, n3_x, b_y)
-    track(cell, TRACK_B, p4_x - CUT / 2 - cap, n3_x + VIA / 2 + cap)
-    via1(cell, n3_x, b_y)
-    column(cell, n3_x, row.M2_PAD_Y, b_y)
-    via2(cell, n3_x, row.M2_PAD_Y)
-    m2_track_left = n3_x - VIA / 2 - cap
+    # ---------------------------------------------------------------- P2 and M2
 
-    # N4 gate (EVL) on track A
-    rect(cell, GATPOLY, n4_x - GATE_L / 2, NMOS_TOP, n4_x + GATE_L / 2, a_y)
-    gate_cut(cell, n4_x, a_y)
+    p2, (p2_x,), p2_spans, _ = strip(cell, P2_X, "p", P2_W, ["c", "g", "c"])
+    to_vdd(cell, p2[0], p2_spans[0])
+    gate(cell, p2_x, *pmos_poly(P2_W, PRE_Y - half))
+    gate_cut(cell, p2_x, PRE_Y)
+    m2_x = p2[1]
+    m2_top = PMOS_CEILING - P2_W / 2
+    via1(cell, m2_x, m2_top, (PAD, PAD))
+    column(cell, m2_x, row.M2_Y, m2_top)
+    via1(cell, m2_x, M2_Y)
+    hline(cell, METAL1, M2_Y, n3_x - half + 0.02, m2_x, TRACK)
+    up_to_metal4(cell, m2_x, row.M2_Y)
+    track(cell, METAL4, row.M2_Y, m2_x - VIA / 2 - CAP, WIDTH)
 
-    # VDD straps of the PMOS pair
-    for x in (p43[0], p43[2]):
-        rect(cell, METAL1, x - CUT / 2, p43_cuts[0][0][0] - cap, x + CUT / 2, vdd_rail[0])
+    # ---------------------------------------------------------------- late-evaluate gate
 
-    # ---------------------------------------------------------------- foot device N1
+    # EVN in two fingers with EVL outside; EVP above the left finger on the
+    # same RM column; EVQ above the right EVL drain
+    evn, (evn_a, evn_b), evn_spans, _ = strip(cell, EVL_X, "n", EVN_W, ["c", "g", "c", "g", "c"])
+    evp, (evp_x,), evp_spans, _ = strip(cell, EVL_X, "p", EVP_W, ["c", "g", "c"])
+    to_vss(cell, evn[1], evn_spans[1])
+    to_vdd(cell, evp[1], evp_spans[1])
+    gate(cell, evn_a, nmos_poly(EVN_W, 0)[0], pmos_poly(EVP_W, 0)[1])
+    gate(cell, evn_b, *nmos_poly(EVN_W, RM_Y + half))
+    for x in (evn_a, evn_b):
+        gate_cut(cell, x, RM_Y)
 
-    n1, n1_gates, n1_cuts, _ = strip(cell, 0.15, NMOS_BOTTOM, NMOS_BOTTOM + N1_W,
-                                     ["c", GATE_L, "c"])
-    n1_top = n1_cuts[0][-1][1]
-    rect(cell, METAL1, n1[0] - CUT / 2, vss_rail_top, n1[0] + CUT / 2, n1_top + cap)
-    foot_x = n1[1]
-    rect(cell, METAL1, foot_x - 0.105, n1_cuts[1][0][0] - cap, foot_x + 0.105, n1_top + cap)
-    via1(cell, foot_x, row.FOOT_Y)
-    via2(cell, foot_x, row.FOOT_Y)
-    rect(cell, METAL2, foot_x - 0.10, row.FOOT_Y - 0.36, foot_x + 0.10, row.FOOT_Y + 0.36)
-    pad(cell, row.FOOT_Y, foot_x - VIA / 2 - cap, WIDTH)
+    evq_vdd_x, evq_x = narrow(cell, EVQ_CUT_X, "p", EVQ_W, GATE_L)
+    to_vdd(cell, evq_vdd_x, (PMOS_CEILING - PAD, 0))
+    gate(cell, evq_x, M1_Y - half, PMOS_CEILING + END_CAP)
+    gate_cut(cell, evq_x, M1_Y)
 
-    # The PRE contact sits over the source column, raised 0.08 above the rule
-    # so that its Metal1 clears the source strap.
-    pre_cut_y = NMOS_BOTTOM + N1_W + CUT_TO_ACTIV + CUT / 2 + 0.08
-    rect(cell, GATPOLY, N1_GATE_X - 0.15, pre_cut_y - 0.15, n1_gates[0] + GATE_L / 2,
-         pre_cut_y + 0.15)
-    rect(cell, GATPOLY, n1_gates[0] - GATE_L / 2, NMOS_BOTTOM + N1_W, n1_gates[0] + GATE_L / 2,
-         pre_cut_y)
-    gate_cut(cell, N1_GATE_X, pre_cut_y)
-    pre_via_y = pre_cut_y + 0.205
-    rect(cell, METAL1, N1_GATE_X - 0.13, pre_cut_y - CUT / 2, N1_GATE_X + 0.13,
-         pre_via_y + VIA / 2 + cap)
-    via1(cell, N1_GATE_X, pre_via_y)
-    column(cell, N1_GATE_X, PRE_BRIDGE_Y, pre_via_y)
-    via2(cell, N1_GATE_X, PRE_BRIDGE_Y)
-    pad(cell, PRE_BRIDGE_Y, N1_GATE_X - VIA / 2 - cap, PRE_X + VIA / 2 + cap)
-    via2(cell, PRE_X, PRE_BRIDGE_Y)
-    rect(cell, METAL2, PRE_X - 0.10, 0.0, PRE_X + 0.10, row.HEIGHT)
+    # EVL columns from both EVN drains up to EVP and EVQ, on the EVL track
+    evl_low_y = NMOS_FLOOR + EVN_W - 0.27
+    evp_y = channel("p", EVP_W)[0] + 0.40
+    evq_y = PMOS_CEILING - PAD / 2
+    for x, high in ((evn[0], evp_y), (evn[2], evq_y)):
+        via1(cell, x, evl_low_y, VPAD)
+        via1(cell, x, EVL_Y)
+        via1(cell, x, high, VPAD if x == evn[0] else (PAD, PAD))
+        column(cell, x, evl_low_y, high)
+    hline(cell, METAL1, EVL_Y, n4_x - half + 0.02, evn[2] + 0.145, TRACK)
 
-    # ---------------------------------------------------------------- off drains XRJ
+    # ---------------------------------------------------------------- keeper and PR
 
-    # Each strip holds two off drains around a shared source, so that every
-    # drain has a diffusion of its own as on M2. The gates run across all
-    # strips as two poly lines at VSS.
-    sd_width = max(PULLDOWN_W, 2 * ENCLOSURE + CUT)
-    step = (sd_width - PULLDOWN_W) / 2
-    pitch = sd_width + ACTIV_SPACE
-    strips = OFF_DRAINS // 2
-    first = vss_x + 0.32           # clears the ML stack corner by 0.21
-    last = first + (strips - 1) * pitch
-    gap = CUT_TO_GATE if step == 0 else NARROW + ENCLOSURE
-    bottom_cut = NMOS_BOTTOM + ENCLOSURE
-    low_gate = bottom_cut + CUT + gap
-    source_cut = low_gate + PULLDOWN_L + gap
-    high_gate = source_cut + CUT + gap
-    top_cut = high_gate + PULLDOWN_L + gap
-    rj_top = top_cut + CUT + ENCLOSURE
-    for index in range(strips):
-        x = first + index * pitch
-        mid = x + sd_width / 2
-        rect(cell, ACTIV, mid - PULLDOWN_W / 2, NMOS_BOTTOM, mid + PULLDOWN_W / 2, rj_top)
-        for y in (bottom_cut, source_cut, top_cut):
-            rect(cell, ACTIV, x, y - ENCLOSURE, x + sd_width, y + CUT + ENCLOSURE)
-            rect(cell, CONT, mid - CUT / 2, y, mid + CUT / 2, y + CUT)
-    poly_right = last + sd_width / 2 + PULLDOWN_W / 2 + END_CAP
-    for y in (low_gate, high_gate):
-        rect(cell, GATPOLY, vss_x - 0.15, y, poly_right, y + PULLDOWN_L)
-        gate_cut(cell, vss_x, y + PULLDOWN_L / 2)
+    kr_rm_x, kr_x = narrow(cell, KR_CUT_X, "p", KR_W, KR_L)
+    to_vdd(cell, KR_CUT_X, (PMOS_CEILING - PAD, 0))
+    gate(cell, kr_x, KR_GATE_Y - half, PMOS_CEILING + END_CAP, KR_L)
+    gate_cut(cell, kr_x, KR_GATE_Y)
+    via1(cell, evn[2], KR_GATE_Y)
+    hline(cell, METAL1, KR_GATE_Y, evn[2] - 0.145, kr_x + half - 0.02, TRACK)
 
-    # VSS: one strap from the rail through the gate cuts to N3's source
-    rect(cell, METAL1, vss_x - CUT / 2, vss_rail_top, vss_x + CUT / 2,
-         stack_cuts[2][0][1] + cap)
-    source_line = (source_cut - 0.025, source_cut + CUT + 0.025)
-    track(cell, source_line, vss_x, last + sd_width / 2 + CUT / 2 + cap)
+    pr, (pr_x,), pr_spans, _ = strip(cell, PR_X, "p", PR_W, ["c", "g", "c"])
+    to_vdd(cell, pr[1], pr_spans[1])
+    gate(cell, pr_x, *pmos_poly(PR_W, PRE_Y - half))
+    gate_cut(cell, pr_x, PRE_Y)
+    rm_x = pr[0]
+    rm_top = PMOS_CEILING - PR_W / 2
+    rect(cell, METAL1, kr_rm_x - LINE / 2, rm_top - 0.105, rm_x + LINE / 2, PMOS_CEILING - 0.10)
+    via1(cell, rm_x, rm_top, VPAD)
 
-    # RM: bottom and top drain lines joined on the right
-    rm_left = first + sd_width / 2 - CUT / 2 - cap
-    rm_right = last + sd_width / 2 + CUT / 2 + cap + 0.18
-    track(cell, (bottom_cut, bottom_cut + CUT), rm_left, rm_right + CUT)
-    top_line = (top_cut - 0.065, top_cut + CUT + 0.065)
-    track(cell, top_line, rm_left, rm_right + CUT)
-    rect(cell, METAL1, rm_right, bottom_cut, rm_right + CUT, top_line[1])
+    # ---------------------------------------------------------------- replica pull-down
 
-    # ---------------------------------------------------------------- EVL inverter
+    # Two strips of two series devices each, on two shared VSS-gate columns
+    rpd_low, (rpd_a, rpd_b), _, rpd_right = strip(cell, RPD_X, "n", RPD_W,
+                                                 ["c", "g", "o", "g", "c"])
+    second = RPD_W + 0.21 + (PAD - RPD_W)
+    rpd_high_y = (NMOS_FLOOR + second, NMOS_FLOOR + second + RPD_W)
+    rect(cell, ACTIV, RPD_X, rpd_high_y[0], rpd_right, rpd_high_y[1])
+    for x in (rpd_low[0], rpd_low[2]):
+        span = cut_column(cell, x, *rpd_high_y)
+        vline(cell, METAL1, x, NMOS_FLOOR + 0.03, span[1], LINE)
+    for x in (rpd_a, rpd_b):
+        gate(cell, x, nmos_poly(RPD_W, 0)[0], RPD_GATE_Y)
+    hline(cell, GATPOLY, RPD_GATE_Y, rpd_a - GATE_L / 2, rpd_b + GATE_L / 2, PAD)
+    gate_cut(cell, KR_CUT_X, RPD_GATE_Y)
+    via1(cell, KR_CUT_X, RPD_GATE_Y, (PAD, PAD))
+    square(cell, VIA1, KR_CUT_X, row.HEIGHT, VIA)
+    column(cell, KR_CUT_X, RPD_GATE_Y, row.HEIGHT)
 
-    evn_pattern = ["c"]
-    for _ in range(EVN_FINGERS):
-        evn_pattern += [GATE_L, "c"]
-    evn_w = EVN_W / EVN_FINGERS
-    evn, evn_gates, evn_cuts, _ = strip(cell, stack_right + ACTIV_SPACE,
-                                                NMOS_TOP - evn_w, NMOS_TOP, evn_pattern)
-    evp, _, evp_cuts, _ = strip(cell, evn_gates[0] - GATE_L / 2 - END,
-                                        pmos_bottom(EVP_W), PMOS_TOP, ["c", GATE_L, "c"])
-    evn_y = centre(evn_cuts[0][0])
+    # RM from the pull-down drains to the RM track, the gate bar and PR
+    rpd_rm_y = sum(rpd_high_y) / 2
+    via1(cell, rpd_low[0], rpd_rm_y, VPAD)
+    via1(cell, rpd_low[0], RM_Y)
+    column(cell, rpd_low[0], rpd_rm_y, RM_Y)
+    via1(cell, rm_x, RM_Y)
+    column(cell, rm_x, row.RM_Y, rm_top)
+    hline(cell, METAL1, RM_Y, evn_a - half + 0.02, rm_x + 0.145, TRACK)
+    up_to_metal4(cell, rm_x, row.RM_Y)
+    track(cell, METAL4, row.RM_Y, rm_x - VIA / 2 - CAP, WIDTH)
 
-    # EVL drains at the outer ends, tied on track A to N4's gate
-    for index, x in enumerate(evn[::2]):
-        half = 0.105 if index == 0 else CUT / 2
-        rect(cell, METAL1, x - half, evn_cuts[0][0][0] - cap, x + half, TRACK_A[1])
-    track(cell, TRACK_A, n4_x - CUT / 2 - cap, evn[-1] + CUT / 2)
-    evl_x = evn[0]
-    evl_via_y = TRACK_A[0] - 0.20
-    via1(cell, evl_x, evl_via_y)
-    landing(cell, evl_x, centre(evp_cuts[0][0]))
-    via1(cell, evl_x, centre(evp_cuts[0][0]))
-    column(cell, evl_x, evl_via_y, centre(evp_cuts[0][0]))
+    # ---------------------------------------------------------------- XRN2 and N2
 
-    # sources to the off-drain source line
-    for x in evn[1:-1:2]:
-        landing(cell, x, evn_y)
-        via1(cell, x, evn_y)
-        via1(cell, x, centre(source_line))
-        column(cell, x, centre(source_line), evn_y)
-    rect(cell, METAL1, evp[1] - CUT / 2, evp_cuts[1][0][0] - cap, evp[1] + CUT / 2, vdd_rail[0])
+    tail, (rn2_x, n2_x), tail_spans, _ = strip(cell, TAIL_X, "n", TAIL_W,
+                                               ["c", "g", "c", "g", "c"])
+    rmx_x, tail_vss_x, tail_x = tail
+    to_vss(cell, tail_vss_x, tail_spans[1])
+    for x in (rn2_x, n2_x):
+        gate(cell, x, *nmos_poly(TAIL_W, M1B_Y + half))
+        gate_cut(cell, x, M1B_Y)
 
-    # RM gates: the first runs up into EVP, all join on a poly bar at track B
-    rm_cut_x = evn_gates[-1] + 0.26    # its Metal2 clears the source column
-    for index, x in enumerate(evn_gates):
-        top = pmos_bottom(EVP_W) if index == 0 else b_y
-        rect(cell, GATPOLY, x - GATE_L / 2, NMOS_TOP, x + GATE_L / 2, top)
-    rect(cell, GATPOLY, evn_gates[0] - GATE_L / 2, b_y - 0.15, rm_cut_x, b_y + 0.15)
-    gate_cut(cell, rm_cut_x, b_y)
-    track(cell, TRACK_B, rm_cut_x - 0.30, rm_cut_x + 0.15)
-    via1(cell, rm_cut_x, b_y)
-    column(cell, rm_cut_x, row.RM_PAD_Y, b_y)
-    via2(cell, rm_cut_x, row.RM_PAD_Y)
-    rm_track_left = rm_cut_x - VIA / 2 - cap
+    # RMX: the pull-down sources join the XRN2 drain low, then rise to the track
+    hline(cell, METAL1, RMX_JOIN_Y, rpd_low[2] - LINE / 2, rmx_x + LINE / 2, LINE)
+    rmx_y = NMOS_FLOOR + TAIL_W - 0.27
+    via1(cell, rmx_x, rmx_y, VPAD)
+    column(cell, rmx_x, rmx_y, row.RMX_Y)
+    square(cell, VIA2, rmx_x, row.RMX_Y, VIA)
+    track(cell, METAL3, row.RMX_Y, rmx_x - VIA / 2 - CAP, WIDTH)
 
-    # ---------------------------------------------------------------- replica pull-down XRPD
+    via1(cell, tail_x, rmx_y, VPAD)
+    column(cell, tail_x, rmx_y, row.TAIL_Y)
+    square(cell, VIA2, tail_x, row.TAIL_Y, VIA)
+    track(cell, METAL3, row.TAIL_Y, tail_x - VIA / 2 - CAP, WIDTH)
 
-    rmx_x = rm_right + CUT + 0.18 + CUT / 2
-    rpd_left = rmx_x - CUT / 2 - ENCLOSURE - CUT - gap - PULLDOWN_L - gap
-    rpd_bottom = NMOS_TOP - sd_width
-    rpd_mid = NMOS_TOP - sd_width / 2
-    rpd_d = rpd_left + ENCLOSURE + CUT / 2
-    rpd_gate = rpd_d + CUT / 2 + gap
-    rpd_s = rpd_gate + PULLDOWN_L + gap + CUT / 2
-    rect(cell, ACTIV, rpd_left, rpd_mid - PULLDOWN_W / 2, rpd_s + CUT / 2 + ENCLOSURE,
-         rpd_mid + PULLDOWN_W / 2)
-    for x in (rpd_d, rpd_s):
-        rect(cell, ACTIV, x - CUT / 2 - ENCLOSURE, rpd_bottom, x + CUT / 2 + ENCLOSURE, NMOS_TOP)
-        rect(cell, CONT, x - CUT / 2, rpd_mid - CUT / 2, x + CUT / 2, rpd_mid + CUT / 2)
-    rpd_right = rpd_s + CUT / 2 + ENCLOSURE
-    rpd_gate_x = rpd_gate + PULLDOWN_L / 2
-    rect(cell, GATPOLY, rpd_gate, rpd_mid - PULLDOWN_W / 2 - END_CAP, rpd_gate + PULLDOWN_L, a_y)
-    gate_cut(cell, rpd_gate_x, a_y)
+    # ---------------------------------------------------------------- N1, P1 and PRE
 
-    # drain onto the top RM line, gate up to the VDD rail on Metal2
-    rect(cell, METAL1, rpd_d - CUT / 2, top_line[0], rpd_d + CUT / 2, rpd_mid + CUT / 2 + cap)
-    vdd_via_y = TRACK_A[0] + 0.30
-    rect(cell, METAL1, rpd_gate_x - 0.13, TRACK_A[0], rpd_gate_x + 0.13, vdd_via_y + VIA / 2 + cap)
-    via1(cell, rpd_gate_x, vdd_via_y)
-    via1(cell, rpd_gate_x, centre(vdd_rail))
-    column(cell, rpd_gate_x, vdd_via_y, centre(vdd_rail))
+    foot, (n1_x,), foot_spans, _ = strip(cell, N1_X, "n", N1_W, ["c", "g", "c"])
+    p1, _, p1_spans, _ = strip(cell, N1_X, "p", P1_W, ["c", "g", "c"])
+    to_vss(cell, foot[0], foot_spans[0])
+    to_vdd(cell, p1[0], p1_spans[0])
+    gate(cell, n1_x, nmos_poly(N1_W, 0)[0], pmos_poly(P1_W, 0)[1])
+    gate_cut(cell, n1_x, PRE_Y)
+    hline(cell, METAL1, PRE_Y, p3_x - half + 0.02, n1_x + half - 0.02, TRACK)
+    via1(cell, PRE_X, PRE_Y)
+    vline(cell, METAL2, PRE_X, 0, row.HEIGHT, COLUMN)
 
-    # ---------------------------------------------------------------- N2 and replica XRN2
+    foot_x = foot[1]
+    foot_y = NMOS_FLOOR + N1_W - 0.27
+    via1(cell, foot_x, foot_y, VPAD)
+    column(cell, foot_x, foot_y, row.FOOT_Y)
+    square(cell, VIA2, foot_x, row.FOOT_Y, VIA)
+    track(cell, METAL3, row.FOOT_Y, foot_x - VIA / 2 - CAP, WIDTH)
 
-    n2_x = max(rmx_x + CUT / 2 + 0.18 + 0.405, rpd_right + ACTIV_SPACE + END + GATE_L / 2)
-    n2_left = n2_x - GATE_L / 2 - END
-    n2, _, n2_cuts, _ = strip(cell, n2_left, NMOS_TOP - N2_W, NMOS_TOP,
-                                     ["c", GATE_L, "c"])
-    rn2, _, rn2_cuts, _ = strip(cell, n2_left, NMOS_BOTTOM, NMOS_BOTTOM + N2_W,
-                                ["c", GATE_L, "c"])
-    rect(cell, GATPOLY, n2_x - GATE_L / 2, NMOS_BOTTOM + N2_W, n2_x + GATE_L / 2, NMOS_TOP - N2_W)
-    rect(cell, GATPOLY, n2_x - GATE_L / 2, NMOS_TOP, n2_x + GATE_L / 2, a_y)
-    gate_cut(cell, n2_x, a_y)
-    rect(cell, METAL1, n2[1] - CUT / 2, vss_rail_top, n2[1] + CUT / 2, n2_cuts[1][-1][1] + cap)
+    # M1 from P1 down to the chain band
+    m1_x = p1[1]
+    m1_top = PMOS_CEILING - P1_W / 2
+    via1(cell, m1_x, m1_top, (PAD, PAD))
+    via1(cell, m1_x, M1_Y)
+    column(cell, m1_x, M1_Y, m1_top)
 
-    # RMX from the XRPD source down to the XRN2 drain
-    rect(cell, METAL1, rmx_x - CUT / 2, rn2_cuts[0][0][0], rmx_x + CUT / 2, rpd_mid + CUT / 2 + cap)
-    rect(cell, METAL1, rmx_x - CUT / 2, rn2_cuts[0][0][0], rn2[0] + CUT / 2 + cap,
-         rn2_cuts[0][0][1])
-    for x, cuts in ((rn2[0], rn2_cuts[0]), (n2[0], n2_cuts[0])):
-        rect(cell, METAL1, x - CUT / 2, cuts[0][0] - cap, x + CUT / 2, cuts[-1][1] + cap)
+    # ---------------------------------------------------------------- M1 inverter
 
-    # TAIL up to its track
-    tail_y = centre(n2_cuts[0][-1])
-    landing(cell, n2[0], tail_y)
-    via1(cell, n2[0], tail_y)
-    column(cell, n2[0], tail_y, row.TAIL_Y)
-    via2(cell, n2[0], row.TAIL_Y)
-    pad(cell, row.TAIL_Y, n2[0] - VIA / 2 - cap, WIDTH)
+    inv_n, (inv_x,), inv_n_spans, _ = strip(cell, INV_X, "n", M1_INV_W, ["c", "g", "c"])
+    inv_p, _, inv_p_spans, _ = strip(cell, INV_X, "p", M1_INV_W, ["c", "g", "c"])
+    to_vss(cell, inv_n[1], inv_n_spans[1])
+    to_vdd(cell, inv_p[1], inv_p_spans[1])
+    gate(cell, inv_x, nmos_poly(M1_INV_W, 0)[0], pmos_poly(M1_INV_W, 0)[1])
+    gate_cut(cell, inv_x, M1_Y)
+    hline(cell, METAL1, M1_Y, evq_x - half + 0.02, WIDTH, LINE)
 
-    # ---------------------------------------------------------------- gate load XRC
-
-    load_x = n2_x + GATE_L / 2 + END + 0.48
-    load_top = NMOS_BOTTOM + 2 * END + LOAD_L
-    rect(cell, ACTIV, load_x, NMOS_BOTTOM, load_x + LOAD_W, load_top)
-    gate_y = NMOS_BOTTOM + END
-    rect(cell, GATPOLY, load_x - 0.37, gate_y, load_x + LOAD_W + END_CAP, gate_y + LOAD_L)
-    load_cut_x = load_x - 0.22
-    load_cut_y = gate_y + LOAD_L / 2
-    rect(cell, CONT, load_cut_x - CUT / 2, load_cut_y - CUT / 2, load_cut_x + CUT / 2,
-         load_cut_y + CUT / 2)
-    landing(cell, load_cut_x, load_cut_y)
-    via1(cell, load_cut_x, load_cut_y)
-    column(cell, load_cut_x, load_cut_y, row.RM_PAD_Y)
-    via2(cell, load_cut_x, row.RM_PAD_Y)
-
-    # source and drain both at VSS: bottom bar into the rail, top bar via the shield stack
-    count = int((LOAD_W - 2 * ENCLOSURE - CUT) / CUT_PITCH + 1e-6) + 1
-    start = load_x + (LOAD_W - (count - 1) * CUT_PITCH - CUT) / 2
-    low_y = NMOS_BOTTOM + ENCLOSURE
-    high_y = load_top - ENCLOSURE - CUT
-    for index in range(count):
-        x = start + index * CUT_PITCH
-        rect(cell, CONT, x, low_y, x + CUT, low_y + CUT)
-        rect(cell, CONT, x, high_y, x + CUT, high_y + CUT)
-    bar_left, bar_right = start - cap, start + (count - 1) * CUT_PITCH + CUT + cap
-    rect(cell, METAL1, bar_left, vss_rail_top, bar_right, low_y + CUT + cap + 0.02)
-    load_high = (high_y - 0.025, high_y + CUT + 0.025)
-    track(cell, load_high, bar_left, bar_right)
-    shield_x = start + CUT_PITCH + CUT / 2
-    via1(cell, shield_x, low_y + CUT / 2)
-    via1(cell, shield_x, centre(load_high))
-    via2(cell, shield_x, row.SHIELD_Y)
-    column(cell, shield_x, low_y + CUT / 2, centre(load_high))
-    pad(cell, row.SHIELD_Y, shield_x - VIA / 2 - cap, WIDTH)
-
-    # ---------------------------------------------------------------- M1 inverter and P1
-
-    m1_x = bar_right + 0.18 + 0.15
-    island_left = m1_x - 2 * END - 2 * GATE_L - MIDDLE + ENCLOSURE + CUT / 2
-    tail_p, tail_p_gates, tail_p_cuts, _ = strip(cell, island_left, pmos_bottom(M1P_W), PMOS_TOP,
-                                                 ["c", GATE_L, "c", GATE_L, "c"])
-    inverter_x, p1_x = tail_p_gates
-    m1n, _, m1n_cuts, _ = strip(cell, inverter_x - GATE_L / 2 - END, NMOS_TOP - M1N_W, NMOS_TOP,
-                                ["c", GATE_L, "c"])
-    rect(cell, GATPOLY, inverter_x - GATE_L / 2, NMOS_TOP, inverter_x + GATE_L / 2,
-         pmos_bottom(M1P_W))
-    gate_cut(cell, inverter_x, b_y)
-
-    # M1B: NMOS drain up to track A, across to N2, and up to the PMOS drain
-    m1b_x = m1n[0]
-    rect(cell, METAL1, m1b_x - 0.105, m1n_cuts[0][0][0] - cap, m1b_x + 0.105, TRACK_A[1])
-    track(cell, TRACK_A, n2_x - CUT / 2 - cap, m1b_x + 0.105)
-    m1b_via_y = TRACK_A[0] - 0.035
-    via1(cell, m1b_x, m1b_via_y)
-    landing(cell, m1b_x, centre(tail_p_cuts[0][0]))
-    via1(cell, m1b_x, centre(tail_p_cuts[0][0]))
-    column(cell, m1b_x, m1b_via_y, centre(tail_p_cuts[0][0]))
-    rect(cell, METAL1, m1n[1] - CUT / 2, load_high[0], m1n[1] + CUT / 2, m1n_cuts[1][0][1] + cap)
-    rect(cell, METAL1, tail_p[1] - CUT / 2, tail_p_cuts[1][0][0] - cap, tail_p[1] + CUT / 2,
-         vdd_rail[0])
-
-    # M1: gate on track B, P1 drain, and the chain stub at the right edge
-    track(cell, TRACK_B, inverter_x - CUT / 2 - cap, m1_x + VIA / 2 + cap)
-    via1(cell, m1_x, b_y)
-    p1_y = centre(tail_p_cuts[2][0])
-    landing(cell, m1_x, p1_y)
-    via1(cell, m1_x, p1_y)
-    chain_y = centre(row.CHAIN_Y)
-    rect(cell, METAL1, m1_x - 0.15, chain_y - 0.105, m1_x + 0.15, chain_y + 0.105)
-    rect(cell, METAL1, m1_x, row.CHAIN_Y[0], WIDTH, row.CHAIN_Y[1])
-    via1(cell, m1_x, chain_y)
-    column(cell, m1_x, chain_y, p1_y)
-
-    # ---------------------------------------------------------------- PR and P2
-
-    # PR's gate pad keeps 0.18 from the EVN poly bar
-    pr_left = rm_cut_x + 0.785 - END - GATE_L - CUT_TO_GATE - CUT / 2
-    pr, pr_gates, pr_cuts, pr_right = strip(cell, pr_left, pmos_bottom(PR_W), PMOS_TOP,
-                                            ["c", GATE_L, "c"])
-    p2, p2_gates, p2_cuts, _ = strip(cell, pr_right + ACTIV_SPACE, pmos_bottom(P2_W), PMOS_TOP,
-                                     ["c", GATE_L, "c"])
-    pr_y = centre(pr_cuts[1][0])
-    landing(cell, pr[1], pr_y)
-    via1(cell, pr[1], pr_y)
-    via1(cell, pr[1], centre(top_line))
-    via2(cell, pr[1], row.RM_PAD_Y)
-    column(cell, pr[1], row.RM_PAD_Y, pr_y)
-    p2_y = centre(p2_cuts[0][0])
-    landing(cell, p2[0], p2_y)
-    via1(cell, p2[0], p2_y)
-    via2(cell, p2[0], row.M2_PAD_Y)
-    column(cell, p2[0], row.M2_PAD_Y, p2_y)
-    for x, cuts in ((pr[0], pr_cuts[0]), (p2[1], p2_cuts[1])):
-        rect(cell, METAL1, x - CUT / 2, cuts[0][0] - cap, x + CUT / 2, vdd_rail[0])
-
-    # ---------------------------------------------------------------- precharge track
-
-    pre_gates = [(p3_x, P3_W), (pr_gates[0], PR_W), (p2_gates[0], P2_W), (p1_x, P1_W)]
-    for x, width in pre_gates:
-        rect(cell, GATPOLY, x - GATE_L / 2, pre_y, x + GATE_L / 2, pmos_bottom(width))
-        gate_cut(cell, x, pre_y)
-    track(cell, TRACK_PRE, p3_x - CUT / 2 - cap, p1_x + CUT / 2 + cap)
-    via1(cell, PRE_X, pre_y)
-
-    # ---------------------------------------------------------------- Metal3 tracks
-
-    pad(cell, row.M2_PAD_Y, m2_track_left, WIDTH)
-    pad(cell, row.RM_PAD_Y, rm_track_left, WIDTH)
+    m1b_x = inv_n[0]
+    m1b_low = NMOS_FLOOR + M1_INV_W / 2
+    m1b_high = PMOS_CEILING - M1_INV_W / 2
+    via1(cell, m1b_x, m1b_low, (PAD, 0.31))
+    via1(cell, m1b_x, m1b_high, (PAD, 0.31))
+    via1(cell, m1b_x, M1B_Y)
+    column(cell, m1b_x, m1b_low, m1b_high)
+    hline(cell, METAL1, M1B_Y, rn2_x - half + 0.02, m1b_x + 0.145, TRACK)
 
     # ---------------------------------------------------------------- ports
 
-    row.label(cell, METAL2, "PRE", PRE_X, 0.20)
+    row.label(cell, METAL2, "PRE", PRE_X, row.HEIGHT / 2)
     row.label(cell, METAL3, "ML", 0.10, row.ML_Y)
-    row.label(cell, METAL1, "M1", WIDTH - 0.05, chain_y)
+    row.label(cell, METAL1, "M1", WIDTH - 0.05, M1_Y)
     row.label(cell, METAL3, "FOOT", WIDTH - 0.10, row.FOOT_Y)
+    row.label(cell, METAL4, "M2", WIDTH - 0.10, row.M2_Y)
+    row.label(cell, METAL4, "RM", WIDTH - 0.10, row.RM_Y)
     row.label(cell, METAL3, "TAIL", WIDTH - 0.10, row.TAIL_Y)
-    row.label(cell, METAL3, "M2", WIDTH - 0.10, row.M2_PAD_Y)
-    row.label(cell, METAL1, "VDD", WIDTH / 2, centre(vdd_rail))
-    row.label(cell, METAL1, "VSS", WIDTH / 2, centre(row.VSS_RAIL))
-    if m1_x + CUT / 2 + ENCLOSURE + PMOS_INSET > WIDTH + 1e-6:
-        raise ValueError(f"ml_ctrl needs a width of {m1_x + 0.33:.2f} um")
+    row.label(cell, METAL3, "RMX", WIDTH - 0.10, row.RMX_Y)
+    row.label(cell, METAL1, "VDD", WIDTH / 2, row.HEIGHT)
+    row.label(cell, METAL1, "VSS", WIDTH / 2, 0)
+    edge = max(inv_n[1], inv_p[1]) + CUT / 2 + ENCLOSURE + row.CTRL_KEEPOUT
+    if edge > WIDTH + 1e-6:
+        raise ValueError(f"ml_ctrl needs a width of {edge:.2f} um")
     return cell
 
 

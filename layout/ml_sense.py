@@ -28,21 +28,21 @@ STRAP        = 0.20                # Metal2 drain straps and the LCK line
 TRACK        = VIA + 2 * VIA_SIDE  # Metal1 tracks between the rows
 PAD_LENGTH   = 0.80                # Metal3 edge pins
 
-N_BOTTOM     = row.NMOS_REGION[0]
-P_TOP        = row.PMOS_REGION[1]
+N_BOTTOM     = row.NMOS_GATES[0]     # channels start 0.30 clear of the substrate tie pSD
+P_TOP        = row.PMOS_GATES[1]
 N_CONT_Y     = N_BOTTOM + DIFF_PAD / 2
 P_CONT_Y     = P_TOP - DIFF_PAD / 2
 
 # Drain pads reach away from the tracks to meet the Metal1 area rule.
-N_PAD_BOTTOM = 0.62
-P_PAD_TOP    = 5.38
+N_PAD_BOTTOM = 0.30
+P_PAD_TOP    = 5.32
 
 # ---------------------------------------------------------------------------
 # Columns, x of centre
 # ---------------------------------------------------------------------------
 
-# The frame's pSD ends at the cell edge and its NWell 0.15 beyond it, so P+
-# diffusion keeps 0.18 from both sides for the cell to pass DRC on its own.
+# P+ diffusion keeps 0.18 from both sides. The NWell past the left side,
+# where the row starts, comes from the row end.
 
 # source and drain contacts
 LCKB_X       = 0.33
@@ -76,13 +76,13 @@ RAILS        = (LCK_X, LATCH_X, SENSE_X)
 # gate columns are cut between the rows. LCK joins the pieces in the middle,
 # and LCKB needs one track below it and one above.
 TRACKS = {
-    "lckb_low":  (1.40, [LCKB_X]),
-    "qb":        (1.85, [QB_X]),
-    "lck":       (2.30, [LCK_X]),
-    "q":         (2.75, [Q_X]),
-    "lckb_high": (3.20, [LCKB_X]),
-    "hit":       (3.65, [HIT_X]),
-    "ml":        (4.10, [ML_X]),
+    "lckb_low":  (1.10, [LCKB_X]),
+    "qb":        (1.55, [QB_X]),
+    "lck":       (2.00, [LCK_X]),
+    "q":         (2.45, [Q_X]),
+    "lckb_high": (2.90, [LCKB_X]),
+    "hit":       (3.35, [HIT_X]),
+    "ml":        (3.80, [ML_X]),
 }
 
 ML_Y         = row.ML_Y
