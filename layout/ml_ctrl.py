@@ -65,25 +65,23 @@ M1_INV_W   = 0.45
 # one strip, the PRE column, N1 and P1, and the M1 inverter at the edge.
 ML_X      = 0.30
 P2_X      = 1.83
-EVL_X     = 3.20
-EVQ_CUT_X = 4.37                # EVQ's EVL contact, over the right EVN drain
-KR_CUT_X  = 5.45
-RPD_X     = 4.73
-PR_X      = 6.75
-TAIL_X    = 6.26
-PRE_X     = 7.90
-N1_X      = 8.20
-INV_X     = 9.22
-WIDTH     = 10.30
+EVL_X     = 3.50
+RPD_X     = 5.03
+TAIL_X    = 6.56
+PRE_X     = 6.20
+N1_X      = 8.50
+INV_X     = 9.52
+WIDTH     = 10.60
 
 # Metal1 tracks between the rows, centre y. M1 runs on the chain band.
 EVL_Y     = 1.90
-M2_Y      = 2.45                # ML stack only
+M2_Y      = 3.00                # ML stack only
 M1B_Y     = 2.45                # right half only, far from the M2 jumper
-RM_Y      = 3.00
+RM_Y      = 2.90
 M1_Y      = sum(row.CHAIN_Y) / 2
-PRE_Y     = 3.88
-KR_GATE_Y = 4.50                # EVL to the keeper gate
+PRE_Y     = 3.95
+PRE_LOW_Y = 2.90                # PRE to N1 and P1, right of the PRE column
+KR_GATE_Y = 4.40                # EVL to the keeper gate
 RPD_GATE_Y = 1.75               # VDD to the replica pull-down gates
 RMX_JOIN_Y = 0.63
 
@@ -115,9 +113,10 @@ def channel(side, width):
     return PMOS_CEILING - width, PMOS_CEILING
 
 
-def cut_column(cell, x, y1, y2):
+def cut_column(cell, x, y1, y2, most=None):
     """Contacts centred on x over the diffusion span y1 to y2, with their Metal1."""
     count = int((y2 - y1 - 2 * ENCLOSURE - CUT) / CUT_PITCH + 1e-6) + 1
+    count = min(count, most or count)
     start = (y1 + y2 - (count - 1) * CUT_PITCH - CUT) / 2
     for index in range(count):
         y = start + index * CUT_PITCH
@@ -127,7 +126,7 @@ def cut_column(cell, x, y1, y2):
     return low, high
 
 
-def strip(cell, x, side, width, items, length=GATE_L):
+def strip(cell, x, side, width, items, length=GATE_L, most=None):
     """One Activ strip of gates with vertical poly.
 
     items alternate regions and gates: a region is "c" (contacted) or "o"
@@ -155,26 +154,26 @@ def strip(cell, x, side, width, items, length=GATE_L):
     rect(cell, ACTIV, x, y1, position, y2)
     spans = []
     for item, middle in zip([i for i in items if i != "g"], regions):
-        spans.append(cut_column(cell, middle, y1, y2) if item == "c" else None)
+        spans.append(cut_column(cell, middle, y1, y2, most) if item == "c" else None)
     return regions, gates, spans, position
 
 
-def narrow(cell, x, side, width, length):
-    """A device under 0.30 wide: contact pads left and right of one gate.
+def spur(cell, x, side, width, length, direction):
+    """A device under 0.30 wide off the end contact at x of a wider strip.
 
-    x is the left contact. Returns the right contact and the gate centre.
+    direction is -1 (to the left) or +1. Returns the gate centre and the far
+    contact.
     """
     y1, y2 = channel(side, width)
     pad_y1, pad_y2 = (y1, y1 + PAD) if side == "n" else (y2 - PAD, y2)
-    gate = x + CUT / 2 + NARROW_STEP + length / 2
-    right = gate + length / 2 + NARROW_STEP + CUT / 2
-    rect(cell, ACTIV, x + PAD / 2, y1, right - PAD / 2, y2)
-    for cx in (x, right):
-        rect(cell, ACTIV, cx - PAD / 2, pad_y1, cx + PAD / 2, pad_y2)
-        cy = (pad_y1 + pad_y2) / 2
-        square(cell, CONT, cx, cy, CUT)
-        rect(cell, METAL1, cx - LINE / 2, cy - CUT / 2 - CAP, cx + LINE / 2, cy + CUT / 2 + CAP)
-    return right, gate
+    gate = x + direction * (CUT / 2 + NARROW_STEP + length / 2)
+    far = gate + direction * (length / 2 + NARROW_STEP + CUT / 2)
+    rect(cell, ACTIV, x + direction * PAD / 2, y1, far - direction * PAD / 2, y2)
+    rect(cell, ACTIV, far - PAD / 2, pad_y1, far + PAD / 2, pad_y2)
+    cy = (pad_y1 + pad_y2) / 2
+    square(cell, CONT, far, cy, CUT)
+    rect(cell, METAL1, far - LINE / 2, cy - CUT / 2 - CAP, far + LINE / 2, cy + CUT / 2 + CAP)
+    return gate, far
 
 
 def gate(cell, x, y1, y2, length=GATE_L):
@@ -292,9 +291,10 @@ def draw(layout):
     # ---------------------------------------------------------------- late-evaluate gate
 
     # EVN in two fingers with EVL outside; EVP above the left finger on the
-    # same RM column; EVQ above the right EVL drain
+    # same RM column, with EVQ on the far side of its EVL drain
     evn, (evn_a, evn_b), evn_spans, _ = strip(cell, EVL_X, "n", EVN_W, ["c", "g", "c", "g", "c"])
-    evp, (evp_x,), evp_spans, _ = strip(cell, EVL_X, "p", EVP_W, ["c", "g", "c"])
+    # EVP carries two contacts a column, so that PRE passes under it
+    evp, (evp_x,), evp_spans, _ = strip(cell, EVL_X, "p", EVP_W, ["c", "g", "c"], most=2)
     to_vss(cell, evn[1], evn_spans[1])
     to_vdd(cell, evp[1], evp_spans[1])
     gate(cell, evn_a, nmos_poly(EVN_W, 0)[0], pmos_poly(EVP_W, 0)[1])
@@ -302,43 +302,44 @@ def draw(layout):
     for x in (evn_a, evn_b):
         gate_cut(cell, x, RM_Y)
 
-    evq_vdd_x, evq_x = narrow(cell, EVQ_CUT_X, "p", EVQ_W, GATE_L)
+    evq_x, evq_vdd_x = spur(cell, evp[0], "p", EVQ_W, GATE_L, -1)
     to_vdd(cell, evq_vdd_x, (PMOS_CEILING - PAD, 0))
     gate(cell, evq_x, M1_Y - half, PMOS_CEILING + END_CAP)
     gate_cut(cell, evq_x, M1_Y)
 
-    # EVL columns from both EVN drains up to EVP and EVQ, on the EVL track
+    # EVL columns from both EVN drains; the left one meets EVP and EVQ, the
+    # right one the keeper gate
     evl_low_y = NMOS_FLOOR + EVN_W - 0.27
-    evp_y = channel("p", EVP_W)[0] + 0.40
-    evq_y = PMOS_CEILING - PAD / 2
-    for x, high in ((evn[0], evp_y), (evn[2], evq_y)):
+    evl_high_y = channel("p", EVP_W)[0] + 0.40
+    for x in evn[0], evn[2]:
         via1(cell, x, evl_low_y, VPAD)
         via1(cell, x, EVL_Y)
-        via1(cell, x, high, VPAD if x == evn[0] else (PAD, PAD))
-        column(cell, x, evl_low_y, high)
+    via1(cell, evn[0], evl_high_y, VPAD)
+    column(cell, evn[0], evl_low_y, evl_high_y)
+    column(cell, evn[2], evl_low_y, KR_GATE_Y)
     hline(cell, METAL1, EVL_Y, n4_x - half + 0.02, evn[2] + 0.145, TRACK)
 
-    # ---------------------------------------------------------------- keeper and PR
+    # ---------------------------------------------------------------- PR and keeper
 
-    kr_rm_x, kr_x = narrow(cell, KR_CUT_X, "p", KR_W, KR_L)
-    to_vdd(cell, KR_CUT_X, (PMOS_CEILING - PAD, 0))
+    # PR's RM drain sits over the pull-down's, and the keeper hangs off it
+    rm_x = RPD_X + ENCLOSURE + CUT / 2
+    pr_left = rm_x - END - GATE_L - CUT_TO_GATE - CUT / 2
+    pr, (pr_x,), pr_spans, _ = strip(cell, pr_left, "p", PR_W, ["c", "g", "c"])
+    to_vdd(cell, pr[0], pr_spans[0])
+    gate(cell, pr_x, *pmos_poly(PR_W, PRE_Y - half))
+    gate_cut(cell, pr_x, PRE_Y)
+    kr_x, kr_vdd_x = spur(cell, pr[1], "p", KR_W, KR_L, +1)
+    to_vdd(cell, kr_vdd_x, (PMOS_CEILING - PAD, 0))
     gate(cell, kr_x, KR_GATE_Y - half, PMOS_CEILING + END_CAP, KR_L)
     gate_cut(cell, kr_x, KR_GATE_Y)
     via1(cell, evn[2], KR_GATE_Y)
     hline(cell, METAL1, KR_GATE_Y, evn[2] - 0.145, kr_x + half - 0.02, TRACK)
-
-    pr, (pr_x,), pr_spans, _ = strip(cell, PR_X, "p", PR_W, ["c", "g", "c"])
-    to_vdd(cell, pr[1], pr_spans[1])
-    gate(cell, pr_x, *pmos_poly(PR_W, PRE_Y - half))
-    gate_cut(cell, pr_x, PRE_Y)
-    rm_x = pr[0]
     rm_top = PMOS_CEILING - PR_W / 2
-    rect(cell, METAL1, kr_rm_x - LINE / 2, rm_top - 0.105, rm_x + LINE / 2, PMOS_CEILING - 0.10)
-    via1(cell, rm_x, rm_top, VPAD)
+    via1(cell, rm_x, rm_top, (PAD, 0.31))
 
     # ---------------------------------------------------------------- replica pull-down
 
-    # Two strips of two series devices each, on two shared VSS-gate columns
+    # Two strips of two series devices each, on two shared VDD-gate columns
     rpd_low, (rpd_a, rpd_b), _, rpd_right = strip(cell, RPD_X, "n", RPD_W,
                                                  ["c", "g", "o", "g", "c"])
     second = RPD_W + 0.21 + (PAD - RPD_W)
@@ -350,18 +351,18 @@ def draw(layout):
     for x in (rpd_a, rpd_b):
         gate(cell, x, nmos_poly(RPD_W, 0)[0], RPD_GATE_Y)
     hline(cell, GATPOLY, RPD_GATE_Y, rpd_a - GATE_L / 2, rpd_b + GATE_L / 2, PAD)
-    gate_cut(cell, KR_CUT_X, RPD_GATE_Y)
-    via1(cell, KR_CUT_X, RPD_GATE_Y, (PAD, PAD))
-    square(cell, VIA1, KR_CUT_X, row.HEIGHT, VIA)
-    column(cell, KR_CUT_X, RPD_GATE_Y, row.HEIGHT)
+    vdd_x = (rpd_a + rpd_b) / 2
+    gate_cut(cell, vdd_x, RPD_GATE_Y)
+    via1(cell, vdd_x, RPD_GATE_Y, (PAD, PAD))
+    square(cell, VIA1, vdd_x, row.HEIGHT, VIA)
+    column(cell, vdd_x, RPD_GATE_Y, row.HEIGHT)
 
-    # RM from the pull-down drains to the RM track, the gate bar and PR
+    # RM: one column from the pull-down drains through the RM track to PR
+    assert abs(pr[1] - rm_x) < 1e-6
     rpd_rm_y = sum(rpd_high_y) / 2
-    via1(cell, rpd_low[0], rpd_rm_y, VPAD)
-    via1(cell, rpd_low[0], RM_Y)
-    column(cell, rpd_low[0], rpd_rm_y, RM_Y)
+    via1(cell, rm_x, rpd_rm_y, VPAD)
     via1(cell, rm_x, RM_Y)
-    column(cell, rm_x, row.RM_Y, rm_top)
+    column(cell, rm_x, rpd_rm_y, rm_top)
     hline(cell, METAL1, RM_Y, evn_a - half + 0.02, rm_x + 0.145, TRACK)
     up_to_metal4(cell, rm_x, row.RM_Y)
     track(cell, METAL4, row.RM_Y, rm_x - VIA / 2 - CAP, WIDTH)
@@ -396,9 +397,11 @@ def draw(layout):
     to_vss(cell, foot[0], foot_spans[0])
     to_vdd(cell, p1[0], p1_spans[0])
     gate(cell, n1_x, nmos_poly(N1_W, 0)[0], pmos_poly(P1_W, 0)[1])
-    gate_cut(cell, n1_x, PRE_Y)
-    hline(cell, METAL1, PRE_Y, p3_x - half + 0.02, n1_x + half - 0.02, TRACK)
+    gate_cut(cell, n1_x, PRE_LOW_Y)
+    hline(cell, METAL1, PRE_Y, p3_x - half + 0.02, PRE_X + 0.145, TRACK)
+    hline(cell, METAL1, PRE_LOW_Y, PRE_X - 0.145, n1_x + half - 0.02, TRACK)
     via1(cell, PRE_X, PRE_Y)
+    via1(cell, PRE_X, PRE_LOW_Y)
     vline(cell, METAL2, PRE_X, 0, row.HEIGHT, COLUMN)
 
     foot_x = foot[1]
