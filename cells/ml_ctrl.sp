@@ -11,11 +11,11 @@ XP3 ML PRE VDD VDD sg13_lv_pmos w=0.30u l=0.13u
 
 * segment 1 foot and M1 inverter
 XN1  FOOT PRE VSS VSS sg13_lv_nmos w=1.00u l=0.13u   $ fifth device of the chain, wide so the four cells set the delay
-XM1P M1B  M1  VDD VDD sg13_lv_pmos w=0.45u l=0.13u   $ equal widths put the trip near 0.35 VDD, below
-XM1N M1B  M1  VSS VSS sg13_lv_nmos w=0.45u l=0.13u   $ the charge-sharing level of M1; drives N2 and XRN2
+XM1P M1B  M1  VDD VDD sg13_lv_pmos w=0.90u l=0.13u   $ trip near 0.45 VDD, still half a VDD below the
+XM1N M1B  M1  VSS VSS sg13_lv_nmos w=0.45u l=0.13u   $ charge-sharing level of M1; drives N2 and XRN2
 
 * segment 2 tail
-XN2 TAIL M1B VSS VSS sg13_lv_nmos w=1.00u l=0.13u    $ 3.3x a pull-down, so TAIL clears before M2 falls
+XN2 TAIL M1B VSS VSS sg13_lv_nmos w=1.40u l=0.13u    $ 4.7x a pull-down, so TAIL clears before M2 falls
 
 * match line discharge and restore
 * N4 sits on the ML side so that the falling ML couples into the driven EVL;
@@ -34,7 +34,7 @@ XRPDA RM   VDD RPDA VSS sg13_lv_nmos w=0.30u l=0.13u
 XRPDB RPDA VDD RMX  VSS sg13_lv_nmos w=0.30u l=0.13u
 XRPDC RM   VDD RPDC VSS sg13_lv_nmos w=0.30u l=0.13u
 XRPDD RPDC VDD RMX  VSS sg13_lv_nmos w=0.30u l=0.13u
-XRN2  RMX  M1B VSS  VSS sg13_lv_nmos w=1.00u l=0.13u    $ same device as N2; a 2x2 copy slowed M1B by 80 ps
+XRN2  RMX  M1B VSS  VSS sg13_lv_nmos w=1.40u l=0.13u    $ same device as N2; a 2x2 copy slowed M1B by 80 ps
 
 * late-evaluate gate
 * EVN against the two pull-ups sets the trip. XEVQ is on with M1 low at full
@@ -48,6 +48,6 @@ XEVQ EVL M1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
 * RM keeper
 * Gated by EVL, it fights the replica until EVL rises, which slows RM by a
 * share of its fall at every corner and takes EVL past the spread of M2.
-XKR RM EVL VDD VDD sg13_lv_pmos w=0.15u l=0.20u
+XKR RM EVL VDD VDD sg13_lv_pmos w=0.15u l=0.16u
 
 .ends ml_ctrl

@@ -48,13 +48,14 @@ EVN_W      = 1.20               # per finger, two fingers
 EVP_W      = 1.00
 EVQ_W      = 0.15
 KR_W       = 0.15
-KR_L       = 0.20
+KR_L       = 0.16
 PR_W       = 0.50
 RPD_W      = 0.30
-TAIL_W     = 1.00               # XRN2 and N2
+TAIL_W     = 1.40               # XRN2 and N2
 N1_W       = 1.00
 P1_W       = 0.30
-M1_INV_W   = 0.45
+M1P_W      = 0.90
+M1N_W      = 0.45
 
 # ---------------------------------------------------------------------------
 # Floor plan, um
@@ -69,6 +70,7 @@ EVL_X     = 3.50
 RPD_X     = 5.03
 TAIL_X    = 6.56
 PRE_X     = 6.20
+EVQ_X     = 6.33                # EVQ's EVL contact
 N1_X      = 8.50
 INV_X     = 9.52
 WIDTH     = 10.60
@@ -290,8 +292,8 @@ def draw(layout):
 
     # ---------------------------------------------------------------- late-evaluate gate
 
-    # EVN in two fingers with EVL outside; EVP above the left finger on the
-    # same RM column, with EVQ on the far side of its EVL drain
+    # EVN in two fingers with EVL outside, and EVP above the left finger on
+    # the same RM column
     evn, (evn_a, evn_b), evn_spans, _ = strip(cell, EVL_X, "n", EVN_W, ["c", "g", "c", "g", "c"])
     # EVP carries two contacts a column, so that PRE passes under it
     evp, (evp_x,), evp_spans, _ = strip(cell, EVL_X, "p", EVP_W, ["c", "g", "c"], most=2)
@@ -302,13 +304,9 @@ def draw(layout):
     for x in (evn_a, evn_b):
         gate_cut(cell, x, RM_Y)
 
-    evq_x, evq_vdd_x = spur(cell, evp[0], "p", EVQ_W, GATE_L, -1)
-    to_vdd(cell, evq_vdd_x, (PMOS_CEILING - PAD, 0))
-    gate(cell, evq_x, M1_Y - half, PMOS_CEILING + END_CAP)
-    gate_cut(cell, evq_x, M1_Y)
 
-    # EVL columns from both EVN drains; the left one meets EVP and EVQ, the
-    # right one the keeper gate
+    # EVL columns from both EVN drains; the left one meets EVP, the right
+    # one the keeper and EVQ
     evl_low_y = NMOS_FLOOR + EVN_W - 0.27
     evl_high_y = channel("p", EVP_W)[0] + 0.40
     for x in evn[0], evn[2]:
@@ -333,7 +331,17 @@ def draw(layout):
     gate(cell, kr_x, KR_GATE_Y - half, PMOS_CEILING + END_CAP, KR_L)
     gate_cut(cell, kr_x, KR_GATE_Y)
     via1(cell, evn[2], KR_GATE_Y)
-    hline(cell, METAL1, KR_GATE_Y, evn[2] - 0.145, kr_x + half - 0.02, TRACK)
+    hline(cell, METAL1, KR_GATE_Y, evn[2] - 0.145, EVQ_X + LINE / 2, TRACK)
+
+    # EVQ sits by the M1 inverter, so that M1 stays short and clear of PRE
+    evq_x, evq_vdd_x = spur(cell, EVQ_X, "p", EVQ_W, GATE_L, +1)
+    pad_y = PMOS_CEILING - PAD / 2
+    rect(cell, ACTIV, EVQ_X - PAD / 2, PMOS_CEILING - PAD, EVQ_X + PAD / 2, PMOS_CEILING)
+    square(cell, CONT, EVQ_X, pad_y, CUT)
+    vline(cell, METAL1, EVQ_X, KR_GATE_Y, pad_y + CUT / 2 + CAP, LINE)
+    to_vdd(cell, evq_vdd_x, (PMOS_CEILING - PAD, 0))
+    gate(cell, evq_x, M1_Y - half, PMOS_CEILING + END_CAP)
+    gate_cut(cell, evq_x, M1_Y)
     rm_top = PMOS_CEILING - PR_W / 2
     via1(cell, rm_x, rm_top, (PAD, 0.31))
 
@@ -420,17 +428,17 @@ def draw(layout):
 
     # ---------------------------------------------------------------- M1 inverter
 
-    inv_n, (inv_x,), inv_n_spans, _ = strip(cell, INV_X, "n", M1_INV_W, ["c", "g", "c"])
-    inv_p, _, inv_p_spans, _ = strip(cell, INV_X, "p", M1_INV_W, ["c", "g", "c"])
+    inv_n, (inv_x,), inv_n_spans, _ = strip(cell, INV_X, "n", M1N_W, ["c", "g", "c"])
+    inv_p, _, inv_p_spans, _ = strip(cell, INV_X, "p", M1P_W, ["c", "g", "c"])
     to_vss(cell, inv_n[1], inv_n_spans[1])
     to_vdd(cell, inv_p[1], inv_p_spans[1])
-    gate(cell, inv_x, nmos_poly(M1_INV_W, 0)[0], pmos_poly(M1_INV_W, 0)[1])
+    gate(cell, inv_x, nmos_poly(M1N_W, 0)[0], pmos_poly(M1P_W, 0)[1])
     gate_cut(cell, inv_x, M1_Y)
     hline(cell, METAL1, M1_Y, evq_x - half + 0.02, WIDTH, LINE)
 
     m1b_x = inv_n[0]
-    m1b_low = NMOS_FLOOR + M1_INV_W / 2
-    m1b_high = PMOS_CEILING - M1_INV_W / 2
+    m1b_low = NMOS_FLOOR + M1N_W / 2
+    m1b_high = PMOS_CEILING - 0.25
     via1(cell, m1b_x, m1b_low, (PAD, 0.31))
     via1(cell, m1b_x, m1b_high, (PAD, 0.31))
     via1(cell, m1b_x, M1B_Y)
