@@ -38,3 +38,18 @@ each word, so the match delay at ss_cold rose from 1.462 ns to 1.472 ns at
 
 The cause of attempt 0 is described in doc/failures/droop-ml-coupling.md,
 and that of attempts 2 and 3 in doc/failures/tail-coupling.md.
+
+In the row tile the droop bench at ff_hot gave the figures below on the
+extracted word, at the commits named in doc/attempts/match_delay.md.
+
+| Attempt | Layout | Netlist | ML (mV) | M2 (mV) | Result |
+|---|---|---|---|---|---|
+| 6 | first drawn ml_ctrl in the row tile (match delay attempt 16) | extracted | 40.9 | 14.9 | met |
+| 7 | RM column moved, PRE column between the VDD and RMX columns (match delay attempt 17) | extracted | 40.5 | 24.7 | met |
+| 8 | EVQ by the M1 inverter, N2 1.40, keeper length 0.16 (match delay attempt 20) | extracted | 40.5 | 24.0 | met |
+
+The held ML of the segment-1-miss word sets the figure: PRE rising lifts it
+about 40 mV above VDD through P3 before the keeper takes it back. The
+extracted PRE to ML capacitance is 0.04 fF. The hit M2 carries 0.30 fF from
+EVL, 0.26 fF from TAIL and 0.20 fF from PRE on 18.2 fF of wire, and its droop
+stays below that of ML in every attempt.
