@@ -96,9 +96,11 @@ temp=125`), at the commit named.
 | 19 | attempt 18 with M1 inverter 0.90/0.45, N2 and XRN2 1.40 | 1.112 | 1.110 | 28 | 58 | | leads short |
 | 20 | attempt 19 with keeper length 0.16 (910a1c3) | 1.125 | 1.127 | 40 | 78 | 40.5 | taken |
 
-In attempt 16 PRE ran beside M1 over 5 um (1.12 fF) and kicked it 0.11 V
-above VDD at ss, 125 C, so the chain started from higher and M1B rose
-140 ps later than on the schematic (doc/failures/pre-m1-coupling.md). The
+In attempts 16 and 17 M1 crossed the cell to EVQ beside the PRE track
+(1.12 fF before the track was lifted, 0.72 fF after). In attempt 17 PRE
+lifted M1 0.11 V above VDD at ss, 125 C, so the chain started from higher
+and M1B rose 140 ps later than on the schematic
+(doc/failures/pre-m1-coupling.md). The
 M1 inverter of attempt 19 trips near 0.45 VDD, which leaves 0.53 VDD to the
 charge-sharing level of M1 at ff_hot (cshare bench on the schematic).
 

@@ -14,7 +14,7 @@ below zero.
 RM followed M2 within 10 to 18 ps, so the lead was set by the level of RM
 at which EVL crossed VDD/2. That level follows the inverter's trip, which
 rises with the supply because the PMOS gains more drive than the NMOS near
-its threshold: 0.38 V at 1.32 V and 0.19 to 0.25 V at 1.08 V. Below about
+its threshold: 0.38 to 0.41 V at 1.32 V and 0.19 to 0.25 V at 1.08 V. Below about
 0.3 V RM falls slowly, so the low trip at 1.08 V cost 80 to 120 ps of match
 delay at ss while 1.32 V had none to spare.
 
