@@ -33,6 +33,8 @@ TRACK        = 0.21             # Metal1 tracks that carry Via1
 COLUMN       = 0.20             # Metal2, Metal3 and Metal4
 MIN_COLUMN   = 0.72             # Metal2 area at 0.20 wide
 STACK_PAD    = 0.38             # Metal3 square under a Via3
+HPAD         = (0.29, TRACK)    # Metal1 around a Via1 on a track
+VPAD         = (TRACK, 0.29)    # and on a contact column
 
 NMOS_FLOOR   = 0.48             # channels of NMOS start here
 PMOS_CEILING = 5.15             # and of PMOS end here
@@ -62,15 +64,16 @@ M1N_W      = 0.45
 # ---------------------------------------------------------------------------
 
 # Left to right: the ML stack and P2 (ML and M2 only), the late-evaluate
-# gate, the replica pull-down with PR and its keeper above, XRN2 and N2 on
-# one strip, the PRE column, N1 and P1, and the M1 inverter at the edge.
+# gate, the replica pull-down with PR and its keeper above, the PRE column,
+# XRN2 and N2 on one strip with EVQ above, N1 and P1, and the M1 inverter
+# at the edge.
 ML_X      = 0.30
 P2_X      = 1.83
 EVL_X     = 3.50
 RPD_X     = 5.03
-TAIL_X    = 6.56
 PRE_X     = 6.20
 EVQ_X     = 6.33                # EVQ's EVL contact
+TAIL_X    = 6.56
 N1_X      = 8.50
 INV_X     = 9.52
 WIDTH     = 10.60
@@ -78,7 +81,7 @@ WIDTH     = 10.60
 # Metal1 tracks between the rows, centre y. M1 runs on the chain band.
 EVL_Y     = 1.90
 M2_Y      = 3.00                # ML stack only
-M1B_Y     = 2.45                # right half only, far from the M2 jumper
+M1B_Y     = 2.45                # right half only
 RM_Y      = 2.90
 M1_Y      = sum(row.CHAIN_Y) / 2
 PRE_Y     = 3.95
@@ -186,10 +189,6 @@ def gate_cut(cell, x, y):
     """Poly contact on a track, with its GatPoly pad."""
     square(cell, GATPOLY, x, y, PAD)
     square(cell, CONT, x, y, CUT)
-
-
-HPAD = (0.29, TRACK)            # Metal1 around a Via1 on a track
-VPAD = (TRACK, 0.29)            # and on a contact column
 
 
 def via1(cell, x, y, pad=HPAD):
@@ -317,7 +316,7 @@ def draw(layout):
     column(cell, evn[2], evl_low_y, KR_GATE_Y)
     hline(cell, METAL1, EVL_Y, n4_x - half + 0.02, evn[2] + 0.145, TRACK)
 
-    # ---------------------------------------------------------------- PR and keeper
+    # ---------------------------------------------------------------- PR, keeper and EVQ
 
     # PR's RM drain sits over the pull-down's, and the keeper hangs off it
     rm_x = RPD_X + ENCLOSURE + CUT / 2
