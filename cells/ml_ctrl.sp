@@ -40,7 +40,8 @@ XRN2  RMX  M1B VSS  VSS sg13_lv_nmos w=1.40u l=0.13u    $ same device as N2; a 2
 * EVN against the two pull-ups sets the trip. XEVQ is on with M1 low at full
 * gate drive, so its share tracks the NMOS threshold and falls with
 * temperature, while XEVP's share rises with supply and temperature; together
-* they hold the lead of EVL over the one-bit-miss M2 within 35 to 110 ps.
+* they hold the lead of EVL over the one-bit-miss M2 within 26 to 110 ps
+* over the supply and temperature crossings of the extracted word.
 XEVN EVL RM VSS VSS sg13_lv_nmos w=2.40u l=0.13u
 XEVP EVL RM VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 XEVQ EVL M1 VDD VDD sg13_lv_pmos w=0.15u l=0.13u
