@@ -85,13 +85,13 @@ CM1 MATCH1 VSS 5f
 + v(xw.x1.xb12.d)=0 v(xw.x1.xb12.db)={vdd} v(xw.x1.xb13.d)={vdd} v(xw.x1.xb13.db)=0 v(xw.x1.xb14.d)=0 v(xw.x1.xb14.db)={vdd} v(xw.x1.xb15.d)={vdd} v(xw.x1.xb15.db)=0
 
 .tran 5p 32.5n
-.save v(pre) v(lck) v(match) v(xw.x0.m1) v(xw.x0.m2) v(xw.x0.ml) v(xw.x0.xctrl.m1b) v(xw.x0.xctrl.rm) v(xw.x0.xctrl.evl) i(vdd)
+.save v(pre) v(lck) v(match) v(xw.x0.m1) v(xw.x0.m2) v(xw.x0.ml) v(xw.x0.xctrl.m1b) v(xw.x0.rm) v(xw.x0.xctrl.evl) i(vdd)
 
 * stage delays of the hit after a miss, cycle 4 (PRE rising near 22.8 ns)
 .meas tran t_pre when v(pre)='0.5*vdd'           rise=1 from=22.5n to=25n
 .meas tran t_m1  when v(xw.x0.m1)='0.5*vdd'         fall=1 from=22.5n to=25n
 .meas tran t_m1b when v(xw.x0.xctrl.m1b)='0.5*vdd'  rise=1 from=22.5n to=25n
-.meas tran t_rm  when v(xw.x0.xctrl.rm)='0.5*vdd'   fall=1 from=22.5n to=25n
+.meas tran t_rm  when v(xw.x0.rm)='0.5*vdd'   fall=1 from=22.5n to=25n
 .meas tran t_evl when v(xw.x0.xctrl.evl)='0.5*vdd'  rise=1 from=22.5n to=25n
 .meas tran t_ml  when v(xw.x0.ml)='0.5*vdd'         fall=1 from=22.5n to=25n
 .meas tran t_match when v(match)='0.5*vdd'       rise=1 from=22.5n to=25n
