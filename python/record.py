@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/abecam.toml"
 MEASURE = re.compile(r"^(\w+)\s+=\s+(\S+)", re.MULTILINE)
 
-PULLDOWN_WIDTHS = ["0.15", "0.20", "0.30", "0.50"]
+PULLDOWN_WIDTHS = ["0.20", "0.30", "0.40"]
 PROCESS_CORNERS = ["ss_cold", "ff_hot", "sf_cold", "fs_hot"]
 SUPPLIES = ["1.08", "1.32"]
 TEMPERATURES = ["-40", "125"]
@@ -95,22 +95,21 @@ def copy_tree(name):
 
 
 def set_pulldown(tree, width):
-    """Every XOR pull-down and its replica copies at one width, schematic and layout."""
-    for name, pattern in (("cells/cam_xor.sp", r"^(XPDN .*?)w=\S+"),
-                          ("cells/ml_ctrl.sp", r"^(XR(?:PD|J\w) .*?)w=\S+")):
+    """Every XOR pull-down, its replica drains and the replica pull-down at one width."""
+    for name, pattern in (("cells/cam_xor.sp", r"^(X(?:PDN|RD) .*?)w=\S+"),
+                          ("cells/ml_ctrl.sp", r"^(XRPD\w .*?)w=\S+")):
         path = tree / name
         text, count = re.subn(pattern, rf"\g<1>w={width}u", path.read_text(), flags=re.MULTILINE)
         if count == 0:
             raise ValueError(f"no pull-down in {name}")
         path.write_text(text)
-    for name in ("layout/bit_cells.py", "layout/ml_ctrl.py"):
+    for name, constant in (("layout/bit_cells.py", "DEVICE_W"), ("layout/ml_ctrl.py", "RPD_W")):
         path = tree / name
-        if path.exists():
-            text, count = re.subn(r"^(PULLDOWN_W\s*=\s*)\S+", rf"\g<1>{width}",
-                                  path.read_text(), flags=re.MULTILINE)
-            if count == 0:
-                raise ValueError(f"no PULLDOWN_W in {name}")
-            path.write_text(text)
+        text, count = re.subn(rf"^({constant}\s*=\s*)\S+", rf"\g<1>{width}",
+                              path.read_text(), flags=re.MULTILINE)
+        if count == 0:
+            raise ValueError(f"no {constant} in {name}")
+        path.write_text(text)
 
 
 def build(tree):
@@ -151,7 +150,7 @@ def record_pulldown():
     header = ["Pull-down width (um)", "Droop ff_hot (mV)",
               "Match delay ss -40 C (ns)", "EVL lead ss -40 C (ns)",
               "Match delay ss 125 C (ns)", "EVL lead ss 125 C (ns)"]
-    return [("XOR pull-downs and their replica copies at one width", header, rows)]
+    return [("XOR pull-downs, their replica drains and the replica pull-down at one width, 0.13 um long", header, rows)]
 
 
 CROSSING_BENCHES = [

@@ -54,3 +54,35 @@ def test_netlist_names_the_drawn_leaf(tmp_path):
 def test_netlist_needs_its_configuration(tmp_path):
     with pytest.raises(FileNotFoundError):
         record.netlist(tmp_path)
+
+
+def pulldown_tree(tmp_path):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "layout").mkdir()
+    (tmp_path / "cells" / "cam_xor.sp").write_text(
+        "XPDN M2 C TAIL VSS sg13_lv_nmos w=0.30u l=0.13u\nXRD  RM VSS RMX VSS sg13_lv_nmos w=0.30u l=0.13u\n"
+        "XTSN SL DB C VSS sg13_lv_nmos w=0.15u l=0.13u\n")
+    (tmp_path / "cells" / "ml_ctrl.sp").write_text(
+        "XRPDA RM VDD RPDA VSS sg13_lv_nmos w=0.30u l=0.13u\nXRN2 RMX M1B VSS VSS sg13_lv_nmos w=1.40u l=0.13u\n")
+    (tmp_path / "layout" / "bit_cells.py").write_text("DEVICE_W   = 0.30\nSTORE_N_W  = 0.30\n")
+    (tmp_path / "layout" / "ml_ctrl.py").write_text("RPD_W      = 0.30\n")
+    return tmp_path
+
+
+def test_set_pulldown_moves_only_the_pull_downs(tmp_path):
+    tree = pulldown_tree(tmp_path)
+    record.set_pulldown(tree, "0.40")
+    xor = (tree / "cells" / "cam_xor.sp").read_text()
+    assert xor.count("w=0.40u") == 2 and "XTSN SL DB C VSS sg13_lv_nmos w=0.15u" in xor
+    ctrl = (tree / "cells" / "ml_ctrl.sp").read_text()
+    assert "XRPDA RM VDD RPDA VSS sg13_lv_nmos w=0.40u" in ctrl and "w=1.40u" in ctrl
+    assert "DEVICE_W   = 0.40" in (tree / "layout" / "bit_cells.py").read_text()
+    assert "STORE_N_W  = 0.30" in (tree / "layout" / "bit_cells.py").read_text()
+    assert "RPD_W      = 0.40" in (tree / "layout" / "ml_ctrl.py").read_text()
+
+
+def test_set_pulldown_fails_without_its_devices(tmp_path):
+    tree = pulldown_tree(tmp_path)
+    (tree / "layout" / "ml_ctrl.py").write_text("WIDTH = 10.6\n")
+    with pytest.raises(ValueError):
+        record.set_pulldown(tree, "0.40")
