@@ -49,9 +49,11 @@ that covers it. A run marked pending is listed in signoff/pending.
      - Twelve XOR pull-downs of 0.3 to 0.5 um leak 240 to 600 nA from M2 at
        ff_hot, 130 to 330 mV over 10 ns.
      - serious
-     - Pull-downs 0.20 um wide and 0.18 um long.
-     - droop bench at ff_hot; doc/records/pulldown.md at 0.15, 0.20, 0.30
-       and 0.50 um (make record-pulldown).
+     - Pull-downs 0.20 um wide and 0.18 um long at first; in the drawn pair
+       0.30 um wide and 0.13 um long, because in this kit minimum length
+       leaks least (2.1 nA against 4.5 nA at ff, 1.32 V, 125 C).
+     - droop bench at ff_hot; doc/records/pulldown.md at 0.20, 0.30 and
+       0.40 um (make record-pulldown).
    * - R4
      - The co-simulated pass, a race fault with 200 samples and the other
        runs exceed the CI budget.
@@ -238,3 +240,109 @@ gives each finding in the same form.
      - doc/datasheet.md section 4, from doc/records/clock.md (make
        record-clock): CLK high and low times swept with the write_hold,
        search and droop benches at ss_cold (both temperatures) and ff_hot.
+
+4. Review of the drawn word, the model and the self-test
+========================================================
+
+The landed macro was run again on a clean clone and read in three parts:
+circuits and benches, layout and extraction, model and logic. W1 and W2 were
+shown by runs, W3 to W5 by extraction and hand calculation, the others by
+reading. The table below gives the findings that concern the drawn word and
+the benches in the same form. W6 to W8 concern the self-test and the model
+and are not taken up yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - At ss, 1.08 V, 125 C 12 of 40 samples of the match delay were over
+       1.5 ns (sigma 39 ps), with 28 ps of nominal margin.
+     - serious
+     - Shorter row (4.0 um bit cells), 0.30/0.13 XOR pull-downs, a replica
+       of four series-parallel copies of the pull-down with an EVL gate of
+       more area, wire loads on the periphery. The nominal delay is 1.125
+       and 1.127 ns at -40 and 125 C, the sigma 19 ps
+       (doc/attempts/match_delay.md, attempts 10 to 20).
+     - rows match_delay and match_delay_samples (ss_cold, -40 and 125 C,
+       40 samples) on the extracted pair.
+   * - W2
+     - Two rows mirrored about either rail gave 21 to 53 DRC errors, and a
+       shifted pair shorted the supplies.
+     - serious
+     - Rails, ties, wells and implants centred on the row edges, via stubs
+       inside the frame, supply straps in the end cell. cam_pair and
+       cam_array are drawn cells of their own.
+     - signoff/cam_pair.toml: DRC in both decks and LVS of cam_pair and
+       cam_array (16 rows).
+   * - W3
+     - In the array each M2 coupled 4.47 fF into the next word's M2.
+     - serious
+     - A Metal4 VSS shield on the shared VSS edge between the two M2
+       tracks; 0.34 fF remain. The short benches simulate the two rows of
+       the extracted pair, with a falling M2 beside a held one in droop.
+     - rows droop, droop_samples and pair_droop; the planted fault
+       pair_shield_missing (shield left out) fails pair_droop at 228 mV.
+   * - W4
+     - The replica carried 1.55 times the M2 load and discharged into
+       0.64 fF, so its lead ran from +156 to -26 ps and was negative in 22
+       of 200 race runs.
+     - serious
+     - RM and RMX run as copies of M2 and TAIL with an off drain in every
+       XOR cell and a trimmed RMX; XRC is gone. The lead is 18 to 175 ps
+       over the 200 race runs and 26 to 110 ps over the crossings without
+       mismatch.
+     - row evl_lead (race bench, five corners, 40 samples);
+       doc/records/crossings.md (make record-crossings).
+   * - W5
+     - The TAIL riser ran 0.21 um from SL in every XOR cell, 11.3 fF in all.
+     - serious
+     - TAIL and RMX risers beside BL and BLB, at least 0.6 um from every
+       search line; 0.79 fF remain.
+     - extraction of cam_pair (README section 2); delay and race rows.
+   * - W9
+     - The periphery schematics carried no wire loads.
+     - moderate
+     - Estimated wires at 0.2 fF/um on CKB, PRE, LCK, WLP, EN, the
+       predecode lines and the column stubs. EN gates the word-line gates,
+       so the pulse end reaches WL in three stages
+       (doc/failures/word-line-pulse-wire-load.md).
+     - rows match_delay and write_hold_slow_wl_end (0.367 ns at ss,
+       125 C).
+   * - W10
+     - No row held the MATCH errors that race, cshare and delay count.
+     - moderate
+     - Rows of the project's own at most 0, reusing those runs.
+     - rows race_match_errors, cshare_match_errors, delay_match_errors and
+       delay_samples_match_errors.
+   * - W11
+     - The held-line window closed on LCK, 66 ps before the latch's own
+       LCKB at ff_hot.
+     - minor
+     - Held lines are read until the word's own LCKB has risen; falling
+       lines are still read as LCK falls.
+     - race and cshare benches (lckb_after_lck_ns printed); rows
+       race_hold and charge_sharing.
+   * - W12
+     - Droop with mismatch reached 117 mV; the word line ran 86 um of poly;
+       the area included the well overhang; several datasheet figures stood
+       in no committed record.
+     - minor
+     - Droop row with samples; the word line strapped in Metal1; areas
+       from the cell boundary; the records remade on the drawn pair. The
+       self-test bench's model parameters are taken up with the model.
+     - row droop_samples (at most 48.2 mV over 40 samples); README
+       section 2; doc/records/.
+   * - W13
+     - CI took 49 minutes on 8 cores, about 70 % of it in the mismatch
+       samples.
+     - serious
+     - KLU, no direct operating point, coarser steps under trtol=1 and a
+       shorter search run, every figure within 1 % (doc/records/bench_cost.md);
+       .ci/run prints the core-minutes of each signoff run and their sum.
+     - .ci/run on a clean clone (README section 3).

@@ -9,7 +9,7 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                                 "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-SIZE = (1600, 220)
+SIZE = (1600, 330)
 
 
 def main(gds, png):

@@ -37,65 +37,91 @@ The macro is built from the blocks below, one subcircuit a file in cells/.
 |---|---|
 | cam_xnor | 6T storage, transmission-gate XNOR compare, chain device |
 | cam_xor | 6T storage, transmission-gate XOR compare, M2 pull-down |
-| ml_ctrl | precharge P1 to P3, chain foot N1, M1 inverter, tail N2, discharge N4 and N3, restore P4, RM replica and EVL inverter |
+| ml_ctrl | precharge P1 to P3, chain foot N1, M1 inverter, tail N2, discharge N4 and N3, restore P4, replica pull-down and EVL gate |
 | ml_sense | skewed sense inverter with keeper, static match latch |
-| cam_word | one word row, drawn by layout/cam_word.py and simulated from its extraction |
+| cam_word | one word row, the drawn tile of the array |
+| cam_pair | two rows mirrored about their shared VSS rail, simulated from its extraction |
 | sl_driver | tapered KEY to SL and SLB drivers |
 | pre_driver | clock buffer for PRE and the latch clock LCK, self-timed word-line pulse WLP |
 | row_decoder | static predecode and 16 word-line gates with WE and WLP |
 | write_driver | DIN and WE to BL and BLB |
-| cam_array, abecam | 16 words, and the macro with its periphery |
+| cam_array, abecam | eight pairs, and the macro with its periphery |
 
-## 2. Drawn word
+## 2. Drawn tile
 
-cam_word is drawn by layout/cam_word.py, a klayout.db script that draws the
-cells in layout/bit_cells.py, layout/ml_ctrl.py and layout/ml_sense.py and
-tiles them into one row, written to build/gds/cam_word.gds. The GDS is built
-by `make layout` and never committed. From left to right the row holds
-ml_sense, ml_ctrl, bits 3 to 0 (the NAND chain, bit 3 next to M1) and bits 4
-to 15 (the NOR block, bit 15 at the far end), with an end cell that ties the
-shield. The picture below (doc/cam_word.png, made by `make picture` from the
-GDS) shows the row.
+The word row is the tile of the array. layout/cam_word.py draws the cells of
+layout/bit_cells.py, layout/ml_ctrl.py and layout/ml_sense.py and tiles them
+into one row, layout/cam_pair.py mirrors two rows about their shared VSS rail,
+and layout/cam_array.py stacks eight pairs, so that neighbouring pairs meet
+mirrored about VDD. `make layout` writes the three GDS files under build/gds/;
+they are never committed. From left to right a row holds ml_sense, ml_ctrl,
+bits 3 to 0 (the NAND chain, bit 3 next to M1), bits 4 to 15 (the NOR block,
+bit 15 at the far end) and an end cell with the supply straps. The picture
+below (doc/cam_pair.png, made by `make picture`) shows the pair.
 
-![cam_word](doc/cam_word.png)
+![cam_pair](doc/cam_pair.png)
 
-The row is 6.0 um high and 102.7 um long. signoff's cam_word.area_um2 is
-680 um2, so the 16 rows of the array take about 10,900 um2 before the
-periphery. The bit cells are 5.40 um wide, twice the first estimate, because
-the storage pair, the compare pair and the stacks to the row tracks sit side
-by side. SL, SLB, BL and BLB cross the row on Metal2 at the bit pitch, and the
-word line runs in GatPoly from edge to edge, with its contact in each XOR
-cell. Every cell carries substrate and well ties under its rails, so no
-device is more than 3 um from a tie.
+The rails, the substrate and well ties, NWell and the implant bands are
+centred on the row edges, so that a mirrored row overlaps them exactly. The
+end cell carries Metal2 VDD and VSS straps from edge to edge, which join the
+rails of every row. The row is 5.70 um high and 82.68 um long, and both bit
+cells are 4.00 um wide. The boundary areas are given below (signoff's
+area_um2 figures are larger, because they include the NWell that reaches
+across the VDD edge).
 
-The tracks along the row are listed below.
+| Cell | Boundary (um) | Area (um2) |
+|---|---|---|
+| bit cell | 4.00 x 5.70 | 22.8 |
+| cam_word | 82.68 x 5.70 | 471 |
+| cam_pair | 82.68 x 11.40 | 943 |
+| cam_array | 82.68 x 91.20 | 7540 |
+
+Each cell draws its piece of every track along the row, so the tracks form by
+abutment. The word line is a Metal1 strap contacted to the access gates in
+every bit cell, so no poly run is longer than one cell.
 
 | Net | Layer | Height (um) | Span |
 |---|---|---|---|
-| FOOT | Metal3 | 1.05 | ml_ctrl to bit 0 |
-| M2 | Metal4 | 0.65 | ml_ctrl to bit 15 |
-| VSS shield | Metal4 | 1.65 | ml_ctrl to the end cell |
-| RM | Metal4 | 2.65 | ml_ctrl to bit 15 |
-| TAIL | Metal3 | 5.05 | ml_ctrl to bit 15 |
+| VSS shield | Metal4 | 0.00, 1.56, 3.12 | whole row, tied in the end cell |
+| M2 | Metal4 | 0.78 | ml_ctrl to bit 15 |
+| RM | Metal4 | 2.34 | ml_ctrl to bit 15 |
+| FOOT | Metal3 | 1.56 | ml_ctrl to bit 0 |
+| TAIL | Metal3 | 3.72 | ml_ctrl to bit 15 |
+| RMX | Metal3 | 5.28 | ml_ctrl to the end cell |
+| WL | Metal1 | 0.29 to 0.45 | bit cells |
 
-RM is the replica's copy of the M2 wire: the same metal, length and spacing,
-with the shield between them, so that its extracted load follows M2 at every
-corner. Its twelve off drains, its pull-down copy and its N2 copy are drawn
-in ml_ctrl as the real devices are. TAIL falls by a full swing in every
-segment-1 hit, so it runs far from M2 and RM (doc/failures/tail-coupling.md).
-`signoff extract signoff/abecam.toml cam_word` gives M2 17.6 fF, RM
-14.0 fF plus the gate load XRC, TAIL 25.7 fF and PRE 4.3 fF, as the sums of
-the extracted capacitors on each net. PRE crosses ml_ctrl between the TAIL
-and RM risers, away from ML, so that its rise cannot kick a held ML above
-VDD (doc/failures/pre-ml-coupling.md). cells/cam_word.sp holds the devices exactly as drawn, with no
-wire estimate, and is the schematic that LVS compares.
+The shield on the VSS edge lies between the M2 tracks of a pair. RM and RMX
+are the replica's copies of M2 and TAIL: every XOR cell carries an off copy
+of its pull-down (XRD) on them, drawn as the pull-down is drawn, and the end
+cell trims RMX to TAIL's load with Metal2 and Metal3 fingers. The active
+replica in ml_ctrl is four 0.30/0.13 pull-downs, two in series twice, into
+RMX, which a copy of N2 pulls down. The TAIL and RMX risers run beside BL and
+BLB, at least 0.6 um from every search line. `signoff extract
+signoff/cam_pair.toml cam_pair` gives, as sums of the extracted capacitors of
+one row, the values below.
 
-signoff/cam_word.toml judges the drawn row as an analog block: zero errors
-in both KLayout decks, an LVS match, and its droop row on the extracted
-row. signoff/abecam.toml gives cam_word its layout with parasitics "c", so
-every bench of the macro simulates the extracted word. The loads of the 14
-words that the short benches do not simulate (benches/column_rig.sp) are the
-device charge of one word plus the line's capacitance in the extracted word.
+| Net or pair of nets | Capacitance (fF) |
+|---|---|
+| M2 | 18.34 |
+| RM | 19.15 |
+| TAIL | 17.39 |
+| RMX | 18.37 |
+| M2 to the other row's M2 | 0.34 |
+| M2 to TAIL | 0.26 |
+| M2 to RM | 0.05 |
+| M2 to all search lines | 0.16 |
+| TAIL to all search lines | 0.79 |
+| TAIL to RMX | 5.43 |
+
+signoff/cam_pair.toml judges the pair and the array as analog blocks: zero
+errors in both KLayout decks and an LVS match for both, so that every
+abutment of the 16 rows is checked, and its droop row on the extracted pair.
+signoff/cam_word.toml judges the single row in the same way. signoff/abecam.toml
+gives cam_pair its layout with parasitics "c", so every bench of the macro
+simulates the extracted pair. The loads of the 14 words that the short
+benches do not simulate (benches/column_rig.sp) are the charge that one word
+of the extracted pair draws from each line, as benches/line_charge.sp prints
+it at tt.
 
 ## 3. Results
 
