@@ -9,7 +9,7 @@ import subprocess
 import sys
 import time
 
-from record import commit, copy_tree, table
+from record import commit, copy_tree, netlist, table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONFIG = "signoff/abecam.toml"
@@ -62,6 +62,7 @@ def format_time(seconds):
 # ---------------------------------------------------------------------------
 
 CLOCK_LINE = re.compile(r"^X\w*\s+CLK\s+VSS\s+(clock|pin)\b(.*)$", re.IGNORECASE | re.MULTILINE)
+CLOCK_PWL = re.compile(r"^V\w*\s+(\w+)\s+VSS\s+PWL\((.*)\)\s*$", re.IGNORECASE | re.MULTILINE)
 TRAN_LINE = re.compile(r"^(\.tran\s+\S+\s+)(\S+)(.*)$", re.IGNORECASE | re.MULTILINE)
 PARAMETER = re.compile(r"\b(\w+)=(\S+)")
 
@@ -73,8 +74,36 @@ def stop_time(deck):
     return parse_time(found.group(2))
 
 
+def pwl_clock(deck):
+    """The PWL source that drives CLK through its resistor, as (source, resistor) lines."""
+    for found in CLOCK_PWL.finditer(deck):
+        resistor = re.search(rf"^R\w*\s+{found.group(1)}\s+CLK\s+\S+\s*$", deck,
+                             re.IGNORECASE | re.MULTILINE)
+        if resistor:
+            return found, resistor
+    return None
+
+
+def pwl_edges(points):
+    """Edges (time, rising) of a PWL between 0 and {vdd}, each at the start of its ramp."""
+    values = points.split()
+    if len(values) % 2:
+        raise ValueError("odd number of PWL values")
+    pairs = [(parse_time(values[index]), values[index + 1]) for index in range(0, len(values), 2)]
+    if pairs[0] != (0.0, "0") or any(level not in ("0", "{vdd}") for _, level in pairs):
+        raise ValueError("CLK PWL is not a 0 to {vdd} clock starting low")
+    edges = [(0.0, False)]
+    for (before, level), (_, after) in zip(pairs, pairs[1:]):
+        if after != level:
+            edges.append((before, after == "{vdd}"))
+    return edges
+
+
 def clock_edges(deck):
     """CLK edges of a deck as (time, rising), from a fall at 0 up to the stop."""
+    pwl = pwl_clock(deck)
+    if pwl:
+        return pwl_edges(pwl[0].group(2))
     found = CLOCK_LINE.search(deck)
     if not found:
         raise ValueError("no CLK source")
@@ -96,9 +125,11 @@ def clock_edges(deck):
     rise = parse_time(parameters["t1"])
     fall = parse_time(parameters["t2"])
     edges += [(rise, True), (fall, False)]
+
     # the next rise of a 50% clock, where the deck reaches it
-    if fall + rise <= stop + STEP:
-        edges.append((fall + rise, True))
+    following = 2 * fall - rise
+    if following <= stop + STEP:
+        edges.append((following, True))
     return edges
 
 
@@ -176,8 +207,10 @@ def clock_source(waveform):
 
 def rewrite(deck, anchors, waveform, edges, title, source="the committed deck"):
     """A deck with its CLK replaced and every time literal moved with its edge."""
-    if not CLOCK_LINE.search(deck):
+    pwl = pwl_clock(deck)
+    if not pwl and not CLOCK_LINE.search(deck):
         raise ValueError("no CLK source")
+    clock_lines = {found.group(0).strip() for found in pwl} if pwl else set()
     timed = 0
 
     def window(found):
@@ -192,7 +225,10 @@ def rewrite(deck, anchors, waveform, edges, title, source="the committed deck"):
     lines = deck.splitlines()
     out = [title, f"* made by python/record_clock.py from {source}"]
     for line in lines[1:]:
-        if CLOCK_LINE.match(line):
+        if line.strip() in clock_lines:
+            if CLOCK_PWL.match(line):
+                out.append(clock_source(waveform))
+        elif CLOCK_LINE.match(line):
             out.append(clock_source(waveform))
         elif line.lower().startswith(".meas"):
             line, count = WINDOW.subn(window, line)
@@ -219,21 +255,38 @@ def variant(deck, title, high=None, low=None, prior=False, source="the committed
 
 
 def droop_probes(deck, times):
-    """Droop and MATCH of the droop deck at several CLK high times."""
+    """Droop and MATCH of the droop deck at several CLK high times.
+
+    The first evaluation holds the ML of row X1 after a segment-1 miss, the
+    second the M2 of row X0 beside the falling M2 of X1; each is read at a
+    high time after its own CLK rise.
+    """
     for name in ("t_clk", "miss_ml_top", "hit_m2_top"):
         if not re.search(rf"^\.meas\s+tran\s+{name}\b", deck, re.IGNORECASE | re.MULTILINE):
             raise ValueError(f"no measure {name}")
-    lines = [".save v(match_hit) v(xhit.ml)"]
+    rises = [moment for moment, rising in clock_edges(deck) if rising]
+    if len(rises) < 2:
+        raise ValueError("the droop deck needs two evaluations")
+    first, second = rises[:2]
+
+    # the second evaluation runs to the last high time read in it
+    stop = second + (max(times) + 0.1) * NS
+    if stop_time(deck) < stop:
+        deck = TRAN_LINE.sub(lambda found: f"{found.group(1)}{format_time(stop)}{found.group(3)}",
+                             deck, count=1)
+
+    lines = [".save v(match_hit) v(match_miss)"]
     for high in times:
         name = f"{high:.1f}".replace(".", "p")
-        end = format_time(2.5 * NS + high * NS)
+        end_first = format_time(first + high * NS)
+        end_second = format_time(second + high * NS)
         lines += [
-            f".meas tran ml_min_{name} min v(xmiss.ml) from=3.0n to={end}",
-            f".meas tran m2_min_{name} min v(xhit.m2) from=3.0n to={end}",
+            f".meas tran ml_min_{name} min v(xpair.x1.ml) from={format_time(first + 0.5 * NS)} to={end_first}",
+            f".meas tran m2_min_{name} min v(xpair.x0.m2) from={format_time(second + 0.5 * NS)} to={end_second}",
             f".meas tran ml_droop_{name}_mv param='(max(vdd, miss_ml_top) - ml_min_{name})*1e3'",
             f".meas tran m2_droop_{name}_mv param='(max(vdd, hit_m2_top) - m2_min_{name})*1e3'",
-            f".meas tran hit_{name}_frac find par('v(match_hit)/vdd') at={end}",
-            f".meas tran miss_{name}_frac find par('v(match_miss)/vdd') at={end}",
+            f".meas tran hit_{name}_frac find par('v(match_hit)/vdd') at={end_second}",
+            f".meas tran miss_{name}_frac find par('v(match_miss)/vdd') at={end_first}",
         ]
     text, count = re.subn(r"^\.end\s*$", "\n".join(lines) + "\n\n.end", deck,
                           flags=re.IGNORECASE | re.MULTILINE)
@@ -487,9 +540,10 @@ def record(tree):
          f"(errors 0 with wl_end_to_clk_ns of at least {WL_END_MIN:g} ns, match_errors 0).",
          ["High time (ns)", "Bench", "Point", "Figures", "Result"], high_rows),
         ("2. Greatest CLK high time",
-         f"The droop deck holds CLK high for {LONG_HIGH:g} ns at ff_hot, and the droop of "
-         "the miss word's ML and the hit word's M2 and MATCH (hit / miss, as fractions of "
-         f"VDD) are read at each high time below. The droop limit is {DROOP_MAX:g} mV."
+         f"The droop deck holds both its evaluations for {LONG_HIGH:g} ns at ff_hot. The "
+         "droop of the miss word's ML is read in the first and that of the hit word's M2 "
+         "in the second, each at the high time below after its own CLK rise, with MATCH "
+         f"(hit / miss, as fractions of VDD). The droop limit is {DROOP_MAX:g} mV."
          + ml_note,
          ["High time (ns)", "ML droop (mV)", "M2 droop (mV)", "MATCH hit / miss", "Result"],
          droop_rows),
@@ -544,7 +598,7 @@ def main():
         status = "failed"
     minutes = (time.monotonic() - started) / 60
     text = (f"# clock record\n\nMade by `make record-clock` (python/record_clock.py) at commit "
-            f"{made}, on the extracted cam_word, with `signoff sim` and no mismatch, in "
+            f"{made}, on the {netlist(ROOT)}, with `signoff sim` and no mismatch, in "
             f"{minutes:.0f} minutes. The variant decks are the committed benches with CLK "
             f"retimed, and every time of their inputs and measures moved with its CLK edge. "
             f"Status: {status}.\n\n{body}\n")

@@ -32,14 +32,22 @@ XK0 KEY0 VSS pin v0=0 v1={vdd} v2=0 t1=10n t2=15n
 """
 
 DROOP = """droop deck
-XCLK CLK VSS pin v0=0 v1={vdd} v2=0 t1=2.5n t2=12.6n
-.tran 20p 12.6n
+VCLK CLKSRC VSS PWL(0 0 2.5n 0 2.55n {vdd} 12.6n {vdd} 12.65n 0 15.1n 0 15.15n {vdd} 25.2n {vdd})
+RCLK CLKSRC CLK 50
+XK0 KEY0 VSS pin v0={vdd} v1={vdd} v2=0 t1=1.25n t2=13.85n
+.tran 20p 25.2n 0 50p
 .meas tran t_clk when v(clk)='0.5*vdd' rise=1 from=2.3n to=2.8n
-.meas tran miss_ml_top max v(xmiss.ml) from=2.5n to=3.5n
-.meas tran hit_m2_top  max v(xhit.m2)  from=2.5n to=3.5n
-.meas tran miss_ml_min min v(xmiss.ml) from=3.0n to=12.5n
+.meas tran miss_ml_top max v(xpair.x1.ml) from=2.5n to=3.5n
+.meas tran hit_m2_top  max v(xpair.x0.m2) from=15.1n to=16.1n
+.meas tran miss_ml_min min v(xpair.x1.ml) from=3.0n to=12.5n
+.meas tran hit_m2_min  min v(xpair.x0.m2) from=15.6n to=25.1n
 .end
 """
+
+
+def assert_edges(found, expected):
+    assert [rising for _, rising in found] == [rising for _, rising in expected]
+    assert [moment for moment, _ in found] == pytest.approx([moment for moment, _ in expected])
 
 
 def line(text, start):
@@ -134,14 +142,63 @@ def test_missing_tran_fails():
         record_clock.variant(SEARCH.replace(".tran 5p 7.5n", ""), "search deck", high=2.0)
 
 
+def test_short_search_run_ends_at_the_next_rise():
+    short = (SEARCH.replace("t1=2.5n t2=5n", "t1=1.5n t2=4n")
+             .replace(".tran 5p 7.5n", ".tran 5p 6.5n"))
+    assert_edges(record_clock.clock_edges(short),
+                 [(0.0, False), (1.5e-9, True), (4e-9, False), (6.5e-9, True)])
+    text = record_clock.variant(short, "search deck", high=1.5)
+    assert "PWL(0 0 1.5n 0 1.55n {vdd} 3n {vdd} 3.05n 0 5.5n 0 5.55n {vdd})" in text
+    assert ".tran 5p 5.5n" in text
+
+
+def test_pwl_clock_edges():
+    assert_edges(record_clock.pwl_edges("0 0 1n 0 1.05n {vdd} 3n {vdd} 3.05n 0 4n 0"),
+                 [(0.0, False), (1e-9, True), (3e-9, False)])
+    assert_edges(record_clock.clock_edges(DROOP),
+                 [(0.0, False), (2.5e-9, True), (12.6e-9, False), (15.1e-9, True)])
+
+
+def test_garbled_pwl_clock_fails():
+    for points in ("0 0 1n", "0 0 1n 0 1.05n 1.2", "0 {vdd} 1n {vdd} 1.05n 0"):
+        with pytest.raises(ValueError):
+            record_clock.pwl_edges(points)
+
+
+def test_pwl_clock_is_replaced_once():
+    text = record_clock.variant(DROOP, "droop deck", high=5.0)
+    assert "CLKSRC" not in text
+    assert text.count("VCLK CLK_SRC VSS PWL(") == 1
+    assert text.count("RCLK CLK_SRC CLK 50") == 1
+
+
 def test_droop_probes_at_high_times():
     text = record_clock.droop_probes(record_clock.variant(DROOP, "droop deck", high=20.1), [4.0])
-    assert "PWL(0 0 2.5n 0 2.55n {vdd} 22.6n {vdd} 22.65n 0)" in text
+    assert ("PWL(0 0 2.5n 0 2.55n {vdd} 22.6n {vdd} 22.65n 0 25.1n 0 25.15n {vdd})") in text
+    assert "t1=1.25n t2=23.85n" in line(text, "XK0")
     assert "from=3n to=22.5n" in line(text, ".meas tran miss_ml_min")
-    assert "from=3.0n to=6.5n" in line(text, ".meas tran m2_min_4p0")
-    assert "at=6.5n" in line(text, ".meas tran hit_4p0_frac")
+    assert "from=25.1n to=26.1n" in line(text, ".meas tran hit_m2_top")
+    assert "from=25.6n to=35.1n" in line(text, ".meas tran hit_m2_min")
+    assert "from=3n to=6.5n" in line(text, ".meas tran ml_min_4p0")
+    assert "from=25.6n to=29.1n" in line(text, ".meas tran m2_min_4p0")
+    assert "at=29.1n" in line(text, ".meas tran hit_4p0_frac")
+    assert "at=6.5n" in line(text, ".meas tran miss_4p0_frac")
     assert "(max(vdd, hit_m2_top) - m2_min_4p0)*1e3" in line(text, ".meas tran m2_droop_4p0_mv")
+    assert ".tran 20p 35.2n 0 50p" in text
     assert text.rstrip().endswith(".end")
+
+
+def test_droop_probes_run_to_the_last_high_time():
+    text = record_clock.droop_probes(record_clock.variant(DROOP, "droop deck", high=20.1),
+                                     [4.0, 20.0])
+    assert ".tran 20p 45.2n 0 50p" in text
+    assert "at=45.1n" in line(text, ".meas tran hit_20p0_frac")
+
+
+def test_droop_probes_need_two_evaluations():
+    single = DROOP.replace(" 15.1n 0 15.15n {vdd} 25.2n {vdd})", " 25.2n 0)")
+    with pytest.raises(ValueError):
+        record_clock.droop_probes(single, [4.0])
 
 
 # ---------------------------------------------------------------------------
