@@ -346,3 +346,10 @@ and are not taken up yet.
        shorter search run, every figure within 1 % (doc/records/bench_cost.md);
        .ci/run prints the core-minutes of each signoff run and their sum.
      - .ci/run on a clean clone (README section 3).
+   * - W14
+     - Documents gave the earlier single word's figures; MATCH valid named
+       no load.
+     - moderate
+     - Figures from the pair's sign-off run and remade records; MATCH into
+       5 fF.
+     - README sections 3 and 6; datasheet sections 4 to 8.

@@ -124,7 +124,7 @@ def draw(found, folder):
     axes.axhline(1.5, color="black", linewidth=0.8, linestyle="--")
     axes.set_xlabel("VDD (V)")
     axes.set_ylabel("match delay (ns)")
-    axes.set_ylim(0.6, 1.8)
+    axes.set_ylim(0.4, 1.6)
     axes.legend(fontsize=7, ncol=2, loc="upper right")
     figure.tight_layout()
     figure.savefig(folder / "match_delay.png")

@@ -125,18 +125,20 @@ it at tt.
 
 ## 3. Results
 
-`.ci/run` on a clean clone of commit e587ab5 took 49 minutes on 8 cores
-and gave SIGNOFF PASS on both configurations, with every binding row met
-and 325 tests passed. doc/datasheet.md section 5 holds
-signoff's tables of that run. Every transistor row simulates the extracted
-word with the periphery (pre_driver, row_decoder, sl_driver, write_driver)
-as schematics with their junction areas; signoff words this as "on the
-schematic" because the periphery is not drawn. Two stretch rows are missed
-and gate nothing: the match delay at ss is 1.472 ns against 1.0 ns, and a
-word draws 53 to 54 % of the energy of a NOR-type word against 35 %.
+`signoff run` of the three configurations on a clean clone of commit 45de1e4
+gave SIGNOFF PASS on each, with every binding row met. Run one after another
+on 8 cores, cam_word took 37 s, cam_pair 66 s and abecam 73 minutes.
+doc/datasheet.md section 5 holds signoff's tables of that run. Every
+transistor row of abecam simulates the extracted pair with the periphery
+(pre_driver, row_decoder, sl_driver, write_driver) as schematics with their
+junction areas. signoff words this as "on the schematic" because the
+periphery is not drawn. Two stretch rows are missed and gate nothing, as
+signoff/pending lists them. The match delay at ss is 1.127 ns against
+1.0 ns, and a word draws 54.9 to 56.7 % of the energy of a NOR-type word
+against 35 %.
 
 The rows of that run are listed below, each with its worst value over the
-corners and samples. "Extracted" means the extracted word with the
+corners and samples. "Extracted" means the extracted pair with the
 periphery as schematics.
 
 | Row | Worst | Limit | Where | Source |
@@ -144,27 +146,35 @@ periphery as schematics.
 | lookup_typical, lookup, lookup_slow_hot | 0 bits | at most 0 | every corner, ss at 125 C | extracted |
 | lookup_cases | 64 word cases | at least 64 | tt | extracted |
 | key_columns | 0 bits | at most 0 | tt | extracted |
-| search_energy | 1.390 pJ | at most 2 | tt | extracted |
-| match_delay | 1.472 ns | at most 1.5 | ss, 125 C | extracted |
-| charge_sharing | 0.955 VDD | at least 0.75 | ff_hot, 1.08 V, sample 33 | extracted, 40 samples |
-| race_hold | 0.937 VDD | at least 0.75 | ff_hot, sample 16 | extracted, 40 samples |
-| race_fall | 0.041 VDD | at most 0.25 | ff_hot, sample 10 | extracted, 40 samples |
-| droop | 106.5 mV | at most 120 | ff_hot | extracted |
+| search_energy | 1.697 pJ | at most 2 | tt | extracted |
+| match_delay | 1.127 ns | at most 1.5 | ss, 125 C | extracted |
+| match_delay_samples | 1.181 ns | at most 1.5 | ss, -40 C, sample 35 | extracted, 40 samples |
+| charge_sharing | 0.977 VDD | at least 0.75 | ff_hot, 1.08 V, sample 12 | extracted, 40 samples |
+| race_hold | 0.980 VDD | at least 0.75 | fs_hot, sample 37 | extracted, 40 samples |
+| race_fall | 0.042 VDD | at most 0.25 | ff_hot, sample 3 | extracted, 40 samples |
+| evl_lead | 0.018 ns | at least 0 | ff_hot, sample 16 | extracted, 40 samples |
+| droop | 45.8 mV | at most 120 | ff_hot | extracted |
+| droop_samples | 48.2 mV | at most 120 | ff_hot, sample 11 | extracted, 40 samples |
+| race_match_errors | 0 errors | at most 0 | five corners | extracted, 40 samples |
+| cshare_match_errors | 0 errors | at most 0 | ff_hot, both supply ends | extracted, 40 samples |
+| delay_match_errors | 0 errors | at most 0 | ss, both ends of temperature | extracted |
+| delay_samples_match_errors | 0 errors | at most 0 | ss, both ends of temperature | extracted, 40 samples |
 | write_search | 0 errors | at most 0 | ss_cold | extracted, 40 samples |
 | write_hold, write_hold_slow | 0 errors | at most 0 | every corner, ss at both ends | extracted |
-| write_hold_wl_end | 1.094 ns | at least 0.3 | sf_cold | extracted |
-| write_hold_slow_wl_end | 0.467 ns | at least 0.3 | ss, 125 C | extracted |
-| write_hold_wl_width | 0.651 ns | at least 0.5 | ff_hot | extracted |
-| model_delay | 0.97 % | at most 15 | fs_hot | model against extracted |
+| write_hold_wl_end | 1.006 ns | at least 0.3 | sf_cold | extracted |
+| write_hold_slow_wl_end | 0.367 ns | at least 0.3 | ss, 125 C | extracted |
+| write_hold_wl_width | 0.642 ns | at least 0.5 | ff_hot | extracted |
+| model_delay | 1.75 % | at most 15 | sf_cold | model against extracted |
 | bist_model | 0 failures | at most 0 | once | logic on the model |
 | bist_reset | 0 outputs | at most 0 | once | logic |
 | bist_cosim | 0 failures | at most 0 | tt | logic on the extracted macro |
 | bist_route | 0 violations | at most 0 | once | routed logic |
 | bist_setup | 0.248 ns | at least 0 | slow and fast, 5 % derate | routed logic |
 | bist_hold | 0.153 ns | at least 0 | slow and fast, 5 % derate | routed logic |
-| match_delay_stretch | 1.472 ns | at most 1.0, stretch | ss, 125 C | extracted, missed |
-| energy_ratio_stretch | 54.15 % | at most 35, stretch | ff_hot | model, missed |
-| word_droop (cam_word) | 106.5 mV | at most 120 | ff_hot | extracted word alone |
+| match_delay_stretch | 1.127 ns | at most 1.0, stretch | ss, 125 C | extracted, missed |
+| energy_ratio_stretch | 56.7 % | at most 35, stretch | ff_hot | model, missed |
+| pair_droop (cam_pair) | 45.8 mV | at most 120 | ff_hot | extracted pair alone |
+| word_droop (cam_word) | 46.0 mV | at most 120 | ff_hot | extracted word alone |
 
 ## 4. Setup
 
@@ -209,9 +219,11 @@ The macro has the ports below. Buses are written bit by bit in SPICE.
 
 Inputs are set up 1.0 ns before CLK rises and need no hold time after CLK
 falls, because the word-line pulse ends before CLK falls and the match latch
-closes from an early tap of the clock buffer. MATCH is valid from 2.2 ns
-after CLK rises until the next rising edge. A write cycle writes the
-addressed word during the word-line pulse, and its MATCH is not defined.
+closes from an early tap of the clock buffer. With each MATCH driving 5 fF,
+MATCH is valid from 2.2 ns after CLK rises until the next rising edge. A
+larger load delays MATCH, and no other load is characterised. A write cycle
+writes the addressed word during the word-line pulse, and its MATCH is not
+defined.
 
 ## 6. Benches
 
@@ -220,44 +232,50 @@ the critical word, the one farthest from the drivers, beside a second word,
 with the real drivers and the capacitive loads of the other 14 words
 (benches/column_rig.sp). The whole-macro decks lookup, energy and columns
 are written by python/make_decks.py from the plans in python/abecam/plan.py,
-and python/post_match.py reads their match vectors. Every bench that prints
-a match reads MATCH 2.2 ns after CLK rises and just before the next rise.
+and python/post_match.py reads their match vectors. Every bench loads each
+MATCH with 5 fF, and every bench that prints a match reads MATCH 2.2 ns
+after CLK rises and just before the next rise.
 
 The table below gives each bench, its content and its run time per
-simulation in the clean-clone run of commit e587ab5, on one ngspice thread
-each, with eight runs at a time. The droop time is that of abecam.
+simulation in the sign-off run of commit 45de1e4 (section 3), on the
+extracted pair, with one ngspice thread a run on 8 cores. The droop times
+are those of abecam, and the model time is that of the whole bench at one
+corner.
 
 | Bench | Content | Runs | Seconds a run |
 |---|---|---|---|
-| lookup | whole macro, 16 writes and 4 searches, 100 ns | 5 corners and ss at 125 C | 493 to 554 |
-| energy | whole macro preloaded by .ic, 2 warm-up and 16 random searches | tt | 429 |
-| columns | whole macro preloaded by .ic, 15 searches of the fixed key columns | tt | 417 |
-| delay | hit word and far-end one-bit miss, from CLK rising at the pin | ss_cold, -40 and 125 C | 34 to 48 |
-| race | hit word and far-end one-bit miss, held and falling lines | 5 corners, 40 samples | 24 to 59 |
-| cshare | charge-sharing word after a bit-3 miss, key at the setup limit | ff_hot, 1.08 and 1.32 V, 40 samples | 22 to 34 |
-| droop | hit M2 and segment-1-miss ML held for 10 ns | ff_hot (abecam); tt, ss_cold, ff_hot (cam_word) | 15 |
-| wsearch | write of all 16 bits at the setup limit, then one search with a hit and a miss | ss_cold, 40 samples | 36 to 58 |
-| write_hold | two writes and a search with inputs switching at CLK falling | tt, ff_hot, sf_cold, ss_cold at -40 and 125 C | 30 to 40 |
-| model | block runs, the model in Icarus and the delay pattern on transistors | 5 corners | 55 to 69 |
+| lookup | whole macro, 16 writes and 4 searches, 100 ns | 5 corners and ss at 125 C | 1082 to 1206 |
+| energy | whole macro preloaded by .ic, 2 warm-up and 16 random searches | tt | 941 |
+| columns | whole macro preloaded by .ic, 15 searches of the fixed key columns | tt | 849 |
+| delay | hit word and far-end one-bit miss, from CLK rising at the pin | ss_cold, -40 and 125 C, nominal and 40 samples | 23 to 41 |
+| race | hit word and far-end one-bit miss, held and falling lines | 5 corners, 40 samples | 23 to 34 |
+| cshare | charge-sharing word after a bit-3 miss, key at the setup limit | ff_hot, 1.08 and 1.32 V, 40 samples | 26 to 42 |
+| droop | segment-1-miss ML, then hit M2 beside a falling M2, each held for 10 ns | ff_hot, nominal and 40 samples (abecam); tt, ss_cold, ff_hot (cam_pair, cam_word) | 26 to 34 |
+| wsearch | write of all 16 bits at the setup limit, then one search with a hit and a miss | ss_cold, 40 samples | 32 to 41 |
+| write_hold | two writes and a search with inputs switching at CLK falling | tt, ff_hot, sf_cold, ss_cold at -40 and 125 C | 47 to 53 |
+| model | block runs, the model in Icarus and the delay pattern on transistors | 5 corners | 175 to 201 |
 | bist | the sequencer on the model with planted array faults, and the reset test | once | about 1 |
-| cosim | the sequencer in Verilator driving the whole macro, 39.4 cycles | tt | 1155 |
-| flow | synthesis, the stock OpenROAD flow and derated slack | once | 123 |
+| cosim | the sequencer in Verilator driving the whole macro, 39.4 cycles | tt | 2259 |
+| flow | synthesis, the stock OpenROAD flow and derated slack | once | 284 |
 
-The delay and race benches run one deck, benches/search.sp. The race bench
-also prints the times at which the one-bit-miss M2 falls below 0.35 V and
-its EVL rises, and their difference. Over the 200 race runs of the
-clean-clone run above, on the extracted word, that lead was -33 to 254 ps.
-In 22 runs (18 of the 40 samples at ff_hot, 3 at sf_cold and 1 at tt) N4
-opened before M2 had passed 0.35 V, and P4 held the one-bit-miss ML at 0.94
-VDD or more, so at those points the race rows hold with P4 as their guard.
-A slower replica would cost match delay, which has 28 ps left, so the lead
-waits for a shorter row. The race bench also prints the time from the latch
-closing to the hit ML rising in precharge, at least 0.196 ns. The cshare bench prints the least M1 level against an
-estimate of the M1 inverter's trip. The write_hold bench ends with a search
-whose key switches at CLK falling after a hit, and prints the word-line
-pulse width. The project's own rows key_columns, write_hold,
-write_hold_slow, write_hold_wl_end, write_hold_slow_wl_end,
-write_hold_wl_width and lookup_slow_hot are defined in signoff/abecam.toml.
+The delay and race benches run one deck, benches/search.sp. It prints the
+times at which the one-bit-miss M2 falls below 0.35 V and its EVL rises, and
+their difference, which the evl_lead row holds above zero. Over the 200 race
+runs of the sign-off run above, EVL rose 18 to 175 ps after M2 had passed
+0.35 V, so N4 opened after N3 was off in every run. The match delay leaves
+0.372 ns under the 1.5 ns limit at ss, 125 C, and 0.319 ns in the worst
+mismatch sample of match_delay_samples. The deck also prints the time from
+the latch closing to the hit ML rising at VDD/2 in precharge. Over the race
+runs that time was at least 0.253 ns from LCK falling and at least 0.181 ns
+from the word's own LCKB rising (ff_hot, sample 28). The cshare bench prints
+the least M1 level against an estimate of the M1 inverter's trip. The
+write_hold bench ends with a search whose key switches at CLK falling after
+a hit, and prints the word-line pulse width. The project's own rows
+key_columns, write_hold, write_hold_slow, write_hold_wl_end,
+write_hold_slow_wl_end, write_hold_wl_width, lookup_slow_hot,
+match_delay_samples, race_match_errors, evl_lead, cshare_match_errors,
+delay_match_errors, delay_samples_match_errors and droop_samples are defined
+in signoff/abecam.toml.
 
 ## 7. Model
 
@@ -267,7 +285,7 @@ its stages and the search energy as the sum of its charges, each from a
 parameter. The model bench (python/model_bench.py, a command bench of
 signoff/abecam.toml) measures the parameters at each corner with short
 ngspice runs of the blocks (benches/model_clock.sp, model_word.sp on the
-extracted word, model_m2.sp and model_lines.sp), runs the model with them in
+extracted pair, model_m2.sp and model_lines.sp), runs the model with them in
 Icarus (benches/model_tb.sv), runs the delay pattern of benches/search.sp on
 the transistors at the same corner, and prints the model's error. It also
 prints the model's search energy for the keys of the energy bench, and one

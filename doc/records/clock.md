@@ -1,6 +1,6 @@
 # clock record
 
-Made by `make record-clock` (python/record_clock.py) at commit 4d7b45e, on the extracted cam_word, with `signoff sim` and no mismatch, in 16 minutes. The variant decks are the committed benches with CLK retimed, and every time of their inputs and measures moved with its CLK edge. Status: complete.
+Made by `make record-clock` (python/record_clock.py) at commit b7b389a, on the extracted cam_pair, with `signoff sim` and no mismatch, in 13 minutes. The variant decks are the committed benches with CLK retimed, and every time of their inputs and measures moved with its CLK edge. Status: complete.
 
 ## 1. Least CLK high time
 
@@ -8,64 +8,64 @@ Every high phase of write_hold and search.sp is shortened with the low phases ke
 
 | High time (ns) | Bench | Point | Figures | Result |
 |---|---|---|---|---|
-| 1.5 | clock_high_1p5_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns -0.2444 | fails: wl_end_to_clk_ns below 0.3 |
-| 1.5 | clock_high_1p5_write_hold | ss_cold_temp_125.0 | errors 10, wl_end_to_clk_ns -0.5252 | fails: errors above 0; wl_end_to_clk_ns below 0.3 |
+| 1.5 | clock_high_1p5_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns -0.381 | fails: wl_end_to_clk_ns below 0.3 |
+| 1.5 | clock_high_1p5_write_hold | ss_cold_temp_125.0 | errors 18, wl_end_to_clk_ns -0.6078 | fails: errors above 0; wl_end_to_clk_ns below 0.3 |
 | 1.5 | clock_high_1p5_search | ss_cold_temp_-40.0 | match_errors 0 | passes |
 | 1.5 | clock_high_1p5_search | ss_cold_temp_125.0 | match_errors 0 | passes |
 | 1.5 | clock_high_1p5_search | ff_hot | match_errors 0 | passes |
-| 1.75 | clock_high_1p75_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.008435 | fails: wl_end_to_clk_ns below 0.3 |
-| 1.75 | clock_high_1p75_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns -0.2827 | fails: wl_end_to_clk_ns below 0.3 |
+| 1.75 | clock_high_1p75_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns -0.1373 | fails: wl_end_to_clk_ns below 0.3 |
+| 1.75 | clock_high_1p75_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns -0.3805 | fails: wl_end_to_clk_ns below 0.3 |
 | 1.75 | clock_high_1p75_search | ss_cold_temp_-40.0 | match_errors 0 | passes |
 | 1.75 | clock_high_1p75_search | ss_cold_temp_125.0 | match_errors 0 | passes |
 | 1.75 | clock_high_1p75_search | ff_hot | match_errors 0 | passes |
-| 2 | clock_high_2_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.2582 | fails: wl_end_to_clk_ns below 0.3 |
-| 2 | clock_high_2_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns -0.03209 | fails: wl_end_to_clk_ns below 0.3 |
+| 2 | clock_high_2_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.1147 | fails: wl_end_to_clk_ns below 0.3 |
+| 2 | clock_high_2_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns -0.1353 | fails: wl_end_to_clk_ns below 0.3 |
 | 2 | clock_high_2_search | ss_cold_temp_-40.0 | match_errors 0 | passes |
 | 2 | clock_high_2_search | ss_cold_temp_125.0 | match_errors 0 | passes |
 | 2 | clock_high_2_search | ff_hot | match_errors 0 | passes |
-| 2.25 | clock_high_2p25_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.5082 | passes |
-| 2.25 | clock_high_2p25_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.2172 | fails: wl_end_to_clk_ns below 0.3 |
+| 2.25 | clock_high_2p25_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.3647 | passes |
+| 2.25 | clock_high_2p25_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.1171 | fails: wl_end_to_clk_ns below 0.3 |
 | 2.25 | clock_high_2p25_search | ss_cold_temp_-40.0 | match_errors 0 | passes |
 | 2.25 | clock_high_2p25_search | ss_cold_temp_125.0 | match_errors 0 | passes |
 | 2.25 | clock_high_2p25_search | ff_hot | match_errors 0 | passes |
-| 2.375 | clock_high_2p375_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.6332 | passes |
-| 2.375 | clock_high_2p375_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.3422 | passes |
+| 2.375 | clock_high_2p375_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.4897 | passes |
+| 2.375 | clock_high_2p375_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.2421 | fails: wl_end_to_clk_ns below 0.3 |
 | 2.375 | clock_high_2p375_search | ss_cold_temp_-40.0 | match_errors 0 | passes |
 | 2.375 | clock_high_2p375_search | ss_cold_temp_125.0 | match_errors 0 | passes |
 | 2.375 | clock_high_2p375_search | ff_hot | match_errors 0 | passes |
-| 2.5 | clock_high_2p5_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.7582 | passes |
-| 2.5 | clock_high_2p5_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.4672 | passes |
+| 2.5 | clock_high_2p5_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.6147 | passes |
+| 2.5 | clock_high_2p5_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.3671 | passes |
 | 2.5 | clock_high_2p5_search | ss_cold_temp_-40.0 | match_errors 0 | passes |
 | 2.5 | clock_high_2p5_search | ss_cold_temp_125.0 | match_errors 0 | passes |
 | 2.5 | clock_high_2p5_search | ff_hot | match_errors 0 | passes |
 
 ## 2. Greatest CLK high time
 
-The droop deck holds CLK high for 20.1 ns at ff_hot, and the droop of the miss word's ML and the hit word's M2 and MATCH (hit / miss, as fractions of VDD) are read at each high time below. The droop limit is 120 mV. The ML figure stays at 48.01 mV at every high time, because it is the fall of ML from its peak after precharge release back to VDD, so it bounds no high time and the result is judged on M2 and MATCH.
+The droop deck holds both its evaluations for 20.1 ns at ff_hot. The droop of the miss word's ML is read in the first and that of the hit word's M2 in the second, each at the high time below after its own CLK rise, with MATCH (hit / miss, as fractions of VDD). The droop limit is 120 mV. The ML figure stays at 45.83 mV at every high time, because it is the fall of ML from its peak after precharge release back to VDD, so it bounds no high time and the result is judged on M2 and MATCH.
 
 | High time (ns) | ML droop (mV) | M2 droop (mV) | MATCH hit / miss | Result |
 |---|---|---|---|---|
-| 2.5 | 48.01 | 89.21 | 1.000 / 0.000 | passes |
-| 3 | 48.01 | 90.37 | 1.000 / 0.000 | passes |
-| 3.5 | 48.01 | 91.53 | 1.000 / 0.000 | passes |
-| 4 | 48.01 | 92.69 | 1.000 / 0.000 | passes |
-| 4.5 | 48.01 | 93.85 | 1.000 / 0.000 | passes |
-| 5 | 48.01 | 95 | 1.000 / 0.000 | passes |
-| 5.5 | 48.01 | 96.16 | 1.000 / 0.000 | passes |
-| 6 | 48.01 | 97.31 | 1.000 / 0.000 | passes |
-| 6.5 | 48.01 | 98.48 | 1.000 / 0.000 | passes |
-| 7 | 48.01 | 99.63 | 1.000 / 0.000 | passes |
-| 7.5 | 48.01 | 100.8 | 1.000 / 0.000 | passes |
-| 8 | 48.01 | 101.9 | 1.000 / 0.000 | passes |
-| 8.5 | 48.01 | 103.1 | 1.000 / 0.000 | passes |
-| 9 | 48.01 | 104.2 | 1.000 / 0.000 | passes |
-| 9.5 | 48.01 | 105.4 | 1.000 / 0.000 | passes |
-| 10 | 48.01 | 106.5 | 1.000 / 0.000 | passes |
-| 12 | 48.01 | 111.1 | 1.000 / 0.000 | passes |
-| 14 | 48.01 | 115.7 | 1.000 / 0.000 | passes |
-| 16 | 48.01 | 120.2 | 1.000 / 0.000 | fails: M2 droop above 120 mV |
-| 18 | 48.01 | 124.7 | 1.000 / 0.000 | fails: M2 droop above 120 mV |
-| 20 | 48.01 | 129.3 | 1.000 / 0.000 | fails: M2 droop above 120 mV |
+| 2.5 | 45.83 | 35.89 | 1.000 / 0.000 | passes |
+| 3 | 45.83 | 36.41 | 1.000 / 0.000 | passes |
+| 3.5 | 45.83 | 36.92 | 1.000 / 0.000 | passes |
+| 4 | 45.83 | 37.43 | 1.000 / 0.000 | passes |
+| 4.5 | 45.83 | 37.95 | 1.000 / 0.000 | passes |
+| 5 | 45.83 | 38.46 | 1.000 / 0.000 | passes |
+| 5.5 | 45.83 | 38.97 | 1.000 / 0.000 | passes |
+| 6 | 45.83 | 39.48 | 1.000 / 0.000 | passes |
+| 6.5 | 45.83 | 39.99 | 1.000 / 0.000 | passes |
+| 7 | 45.83 | 40.5 | 1.000 / 0.000 | passes |
+| 7.5 | 45.83 | 41.01 | 1.000 / 0.000 | passes |
+| 8 | 45.83 | 41.52 | 1.000 / 0.000 | passes |
+| 8.5 | 45.83 | 42.03 | 1.000 / 0.000 | passes |
+| 9 | 45.83 | 42.53 | 1.000 / 0.000 | passes |
+| 9.5 | 45.83 | 43.04 | 1.000 / 0.000 | passes |
+| 10 | 45.83 | 43.54 | 1.000 / 0.000 | passes |
+| 12 | 45.83 | 45.56 | 1.000 / 0.000 | passes |
+| 14 | 45.83 | 47.56 | 1.000 / 0.000 | passes |
+| 16 | 45.83 | 49.55 | 1.000 / 0.000 | passes |
+| 18 | 45.83 | 51.53 | 1.000 / 0.000 | passes |
+| 20 | 45.83 | 53.51 | 1.000 / 0.000 | passes |
 
 ## 3. Least CLK low time
 
@@ -73,28 +73,28 @@ Every low phase after an evaluation is shortened with the high phases kept at 2.
 
 | Low time (ns) | Bench | Point | Figures | Result |
 |---|---|---|---|---|
-| 1 | clock_low_1_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.7582 | passes |
-| 1 | clock_low_1_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.4672 | passes |
+| 1 | clock_low_1_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.6147 | passes |
+| 1 | clock_low_1_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.3671 | passes |
 | 1 | clock_low_1_search | ss_cold_temp_-40.0 | match_errors 0 | passes |
 | 1 | clock_low_1_search | ss_cold_temp_125.0 | match_errors 0 | passes |
-| 1.25 | clock_low_1p25_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.7582 | passes |
-| 1.25 | clock_low_1p25_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.4672 | passes |
+| 1.25 | clock_low_1p25_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.6147 | passes |
+| 1.25 | clock_low_1p25_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.3671 | passes |
 | 1.25 | clock_low_1p25_search | ss_cold_temp_-40.0 | match_errors 0 | passes |
 | 1.25 | clock_low_1p25_search | ss_cold_temp_125.0 | match_errors 0 | passes |
-| 1.5 | clock_low_1p5_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.7582 | passes |
-| 1.5 | clock_low_1p5_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.4672 | passes |
+| 1.5 | clock_low_1p5_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.6147 | passes |
+| 1.5 | clock_low_1p5_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.3671 | passes |
 | 1.5 | clock_low_1p5_search | ss_cold_temp_-40.0 | match_errors 0 | passes |
 | 1.5 | clock_low_1p5_search | ss_cold_temp_125.0 | match_errors 0 | passes |
-| 1.75 | clock_low_1p75_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.7582 | passes |
-| 1.75 | clock_low_1p75_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.4672 | passes |
+| 1.75 | clock_low_1p75_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.6147 | passes |
+| 1.75 | clock_low_1p75_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.3671 | passes |
 | 1.75 | clock_low_1p75_search | ss_cold_temp_-40.0 | match_errors 0 | passes |
 | 1.75 | clock_low_1p75_search | ss_cold_temp_125.0 | match_errors 0 | passes |
-| 2 | clock_low_2_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.7582 | passes |
-| 2 | clock_low_2_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.4672 | passes |
+| 2 | clock_low_2_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.6147 | passes |
+| 2 | clock_low_2_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.3671 | passes |
 | 2 | clock_low_2_search | ss_cold_temp_-40.0 | match_errors 0 | passes |
 | 2 | clock_low_2_search | ss_cold_temp_125.0 | match_errors 0 | passes |
-| 2.5 | clock_low_2p5_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.7582 | passes |
-| 2.5 | clock_low_2p5_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.4672 | passes |
+| 2.5 | clock_low_2p5_write_hold | ss_cold_temp_-40.0 | errors 0, wl_end_to_clk_ns 0.6147 | passes |
+| 2.5 | clock_low_2p5_write_hold | ss_cold_temp_125.0 | errors 0, wl_end_to_clk_ns 0.3671 | passes |
 | 2.5 | clock_low_2p5_search | ss_cold_temp_-40.0 | match_errors 0 | passes |
 | 2.5 | clock_low_2p5_search | ss_cold_temp_125.0 | match_errors 0 | passes |
 
@@ -104,7 +104,7 @@ One run of each bench at ff_hot holds every low phase after an evaluation for 20
 
 | Low time (ns) | Bench | Point | Figures | Result |
 |---|---|---|---|---|
-| 20 | clock_long_low_write_hold | ff_hot | errors 0, wl_end_to_clk_ns 1.416 | passes |
+| 20 | clock_long_low_write_hold | ff_hot | errors 0, wl_end_to_clk_ns 1.397 | passes |
 | 20 | clock_long_low_search | ff_hot | match_errors 0 | passes |
 
 ## 5. Bounds
@@ -113,8 +113,8 @@ The bounds below follow from the runs above.
 
 | Bound | Value | From |
 |---|---|---|
-| Least CLK high | 2.375 ns | write_hold at ss_cold -40 and 125 C, search at ss_cold and ff_hot |
-| Greatest CLK high | 14 ns | M2 droop within 120 mV at ff_hot, MATCH reads correctly through 20 ns of CLK high |
-| Greatest CLK high, ML droop included | 14 ns | the droop row's figure, ML and M2, within 120 mV at ff_hot |
+| Least CLK high | 2.5 ns | write_hold at ss_cold -40 and 125 C, search at ss_cold and ff_hot |
+| Greatest CLK high | 20 ns | M2 droop within 120 mV at ff_hot, MATCH reads correctly through 20 ns of CLK high |
+| Greatest CLK high, ML droop included | 20 ns | the droop row's figure, ML and M2, within 120 mV at ff_hot |
 | Least CLK low | 1 ns | write_hold and search at ss_cold -40 and 125 C, 1.0 ns input setup |
 | Greatest CLK low | at least 20 ns | write_hold and search at ff_hot |
