@@ -3,6 +3,7 @@
 # record_clock.py    least and greatest CLK high and low times
 # ---------------------------------------------------------------------------
 
+import os
 import pathlib
 import re
 import subprocess
@@ -27,6 +28,7 @@ LOW_TIMES = [1.0, 1.25, 1.5, 1.75, 2.0, 2.5]
 LONG_LOW = 20.0
 WL_END_MIN = 0.3
 DROOP_MAX = 120.0
+SAMPLES = 40
 
 # A search retimed for its low phase first evaluates the previous key from
 # 1.0 to 3.5 ns, so that M2 and the replica enter that low phase discharged.
@@ -210,7 +212,7 @@ def rewrite(deck, anchors, waveform, edges, title, source="the committed deck"):
     pwl = pwl_clock(deck)
     if not pwl and not CLOCK_LINE.search(deck):
         raise ValueError("no CLK source")
-    clock_lines = {found.group(0).strip() for found in pwl} if pwl else set()
+    pwl_line, resistor_line = (found.group(0).strip() for found in pwl) if pwl else (None, None)
     timed = 0
 
     def window(found):
@@ -225,11 +227,10 @@ def rewrite(deck, anchors, waveform, edges, title, source="the committed deck"):
     lines = deck.splitlines()
     out = [title, f"* made by python/record_clock.py from {source}"]
     for line in lines[1:]:
-        if line.strip() in clock_lines:
-            if CLOCK_PWL.match(line):
-                out.append(clock_source(waveform))
-        elif CLOCK_LINE.match(line):
+        if line.strip() == pwl_line or CLOCK_LINE.match(line):
             out.append(clock_source(waveform))
+        elif line.strip() == resistor_line:
+            continue
         elif line.lower().startswith(".meas"):
             line, count = WINDOW.subn(window, line)
             line = GUARD.sub(guard, line)
@@ -254,16 +255,26 @@ def variant(deck, title, high=None, low=None, prior=False, source="the committed
     return rewrite(deck, anchors, waveform, edges, title, source)
 
 
+def probe_name(high):
+    return f"{high:.1f}".replace(".", "p")
+
+
 def droop_probes(deck, times):
     """Droop and MATCH of the droop deck at several CLK high times.
 
-    The first evaluation holds the ML of row X1 after a segment-1 miss, the
-    second the M2 of row X0 beside the falling M2 of X1; each is read at a
-    high time after its own CLK rise.
+    The first evaluation holds the miss word's ML and the second the hit
+    word's M2, each read on the net of its top measure at a high time after
+    its own CLK rise.
     """
-    for name in ("t_clk", "miss_ml_top", "hit_m2_top"):
-        if not re.search(rf"^\.meas\s+tran\s+{name}\b", deck, re.IGNORECASE | re.MULTILINE):
+    if not re.search(r"^\.meas\s+tran\s+t_clk\b", deck, re.IGNORECASE | re.MULTILINE):
+        raise ValueError("no measure t_clk")
+    probes = {}
+    for name in ("miss_ml_top", "hit_m2_top"):
+        found = re.search(rf"^\.meas\s+tran\s+{name}\s+max\s+(v\([^)]+\))", deck,
+                          re.IGNORECASE | re.MULTILINE)
+        if not found:
             raise ValueError(f"no measure {name}")
+        probes[name] = found.group(1)
     rises = [moment for moment, rising in clock_edges(deck) if rising]
     if len(rises) < 2:
         raise ValueError("the droop deck needs two evaluations")
@@ -277,12 +288,14 @@ def droop_probes(deck, times):
 
     lines = [".save v(match_hit) v(match_miss)"]
     for high in times:
-        name = f"{high:.1f}".replace(".", "p")
+        name = probe_name(high)
         end_first = format_time(first + high * NS)
         end_second = format_time(second + high * NS)
         lines += [
-            f".meas tran ml_min_{name} min v(xpair.x1.ml) from={format_time(first + 0.5 * NS)} to={end_first}",
-            f".meas tran m2_min_{name} min v(xpair.x0.m2) from={format_time(second + 0.5 * NS)} to={end_second}",
+            f".meas tran ml_min_{name} min {probes['miss_ml_top']} "
+            f"from={format_time(first + 0.5 * NS)} to={end_first}",
+            f".meas tran m2_min_{name} min {probes['hit_m2_top']} "
+            f"from={format_time(second + 0.5 * NS)} to={end_second}",
             f".meas tran ml_droop_{name}_mv param='(max(vdd, miss_ml_top) - ml_min_{name})*1e3'",
             f".meas tran m2_droop_{name}_mv param='(max(vdd, hit_m2_top) - m2_min_{name})*1e3'",
             f".meas tran hit_{name}_frac find par('v(match_hit)/vdd') at={end_second}",
@@ -334,6 +347,25 @@ def judge(values, rules):
     return not reasons, ", ".join(shown), "; ".join(reasons)
 
 
+def worst(runs_values, rules):
+    """The worst value of each rule over several runs; a figure missing in any run is left out."""
+    found = {}
+    for name, least, greatest in rules:
+        values = [values.get(name) for values in runs_values]
+        if not values or None in values:
+            continue
+        found[name] = max(values) if greatest is not None else min(values)
+    return found
+
+
+def by_point(found):
+    """Runs grouped by their point, with the sample number taken off."""
+    points = {}
+    for point, values in found:
+        points.setdefault(re.sub(r"_sample_\d+$", "", point), []).append(values)
+    return points
+
+
 def least_passing(points):
     """Least swept value from which every greater one passes, or None."""
     bound = None
@@ -373,10 +405,10 @@ def add_bench(tree, name, text):
         handle.write(f'\n[[bench]]\nname = "{name}"\ndeck = "benches/{name}.sp"\n')
 
 
-def sim(tree, name, benches, corner, at=()):
+def sim(tree, name, benches, corner, at=(), samples=0):
     out = tree / "build" / name
-    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0",
-               "-j", "3", "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, *benches, "--corner", corner,
+               "--samples", str(samples), "-j", str(os.cpu_count() or 1), "--out", str(out)]
     for item in at:
         command += ["--at", item]
     # Swept points are meant to miss, and signoff then exits non-zero, so the
@@ -413,6 +445,35 @@ def sweep_table(points):
         rows += found
         verdicts[value] = verdicts.get(value, True) and all(passed)
     return rows, sorted(verdicts.items())
+
+
+def droop_rules(high):
+    """Held M2 within the droop limit and both MATCH bits right, at one high time."""
+    name = probe_name(high)
+    return [(f"m2_droop_{name}_mv", None, DROOP_MAX), (f"hit_{name}_frac", 0.5, None),
+            (f"miss_{name}_frac", None, 0.5)]
+
+
+def sampled_rows(checks):
+    """Rows and verdict of bound points run with mismatch, worst over the samples of each point."""
+    rows = []
+    passed_all = True
+    for label, value, out, bench, rules in checks:
+        try:
+            found = by_point(runs(out, bench))
+        except FileNotFoundError as error:
+            rows.append([label, f"{value:g}", bench, "", "", "", f"fails: {error}"])
+            passed_all = False
+            continue
+        for point, values in sorted(found.items()):
+            passed, shown, reasons = judge(worst(values, rules), rules)
+            if len(values) != SAMPLES:
+                passed = False
+                reasons = "; ".join(filter(None, [reasons, f"{len(values)} of {SAMPLES} samples"]))
+            rows.append([label, f"{value:g}", bench, point, str(len(values)), shown,
+                         "passes" if passed else f"fails: {reasons}"])
+            passed_all = passed_all and passed
+    return rows, passed_all
 
 
 def bound_text(value, word):
@@ -490,7 +551,7 @@ def record(tree):
         values = None
         droop_rows.append(["", "", "", "", f"fails: {error}"])
     for high in DROOP_TIMES if values is not None else []:
-        name = f"{high:.1f}".replace(".", "p")
+        name = probe_name(high)
         ml_droop = values.get(f"ml_droop_{name}_mv")
         m2_droop = values.get(f"m2_droop_{name}_mv")
         hit = values.get(f"hit_{name}_frac")
@@ -532,6 +593,24 @@ def record(tree):
         found, passed = rows_of(fast_out, bench, rules, f"{LONG_LOW:g}")
         long_rows += found
         long_passed = long_passed and all(passed)
+
+    # the bounds again with mismatch
+    checks = []
+    for label, value, kind in (("Least CLK high", least_high, "high"),
+                               ("Least CLK low", least_low, "low")):
+        if value is not None:
+            checks += [(label, value, f"clock_{kind}_{tag(value)}_write_hold", WRITE_RULES),
+                       (label, value, f"clock_{kind}_{tag(value)}_search", SEARCH_RULES)]
+    if checks:
+        out = sim(tree, "clock_samples_ss_cold", [bench for _, _, bench, _ in checks], "ss_cold",
+                  ["temp=-40,125"], samples=SAMPLES)
+        checks = [(label, value, out, bench, rules) for label, value, bench, rules in checks]
+    if greatest_high is not None:
+        out = sim(tree, "clock_samples_ff_hot", ["clock_long_high_droop"], "ff_hot",
+                  samples=SAMPLES)
+        checks.append(("Greatest CLK high", greatest_high, out, "clock_long_high_droop",
+                       droop_rules(greatest_high)))
+    mismatch_rows, mismatch_passed = sampled_rows(checks)
 
     sections = [
         ("1. Least CLK high time",
@@ -575,9 +654,21 @@ def record(tree):
          f"at least {LONG_LOW:g} ns" if long_passed else f"under {LONG_LOW:g} ns",
          "write_hold and search at ff_hot"],
     ]
+    sections += [
+        ("5. Bounds", "The bounds below follow from the runs above.",
+         ["Bound", "Value", "From"], bounds),
+        ("6. Bounds with mismatch",
+         f"The write_hold and search variants at the least high and low times are run again "
+         f"at ss_cold, -40 and 125 C, and the droop variant at ff_hot, each with {SAMPLES} "
+         "fixed-seed mismatch samples. Each row gives the worst figures over the samples of "
+         "one point, judged as above, and the droop row judges M2 and MATCH at the greatest "
+         "high time.",
+         ["Bound", "Value (ns)", "Bench", "Point", "Samples", "Worst figures", "Result"],
+         mismatch_rows),
+    ]
     complete = all(bound is not None for bound in (least_high, greatest_high, least_low)) \
-        and long_passed
-    return sections, bounds, complete
+        and long_passed and mismatch_passed
+    return sections, complete
 
 
 def main():
@@ -586,19 +677,18 @@ def main():
     try:
         tree = copy_tree("clock")
         subprocess.run(["make", "layout"], cwd=tree, check=True, capture_output=True)
-        sections, bounds, complete = record(tree)
+        sections, complete = record(tree)
         body = "\n\n".join(f"## {title}\n\n{intro}\n\n{table(header, rows)}"
                            for title, intro, header, rows in sections)
-        body += ("\n\n## 5. Bounds\n\nThe bounds below follow from the runs above.\n\n"
-                 + table(["Bound", "Value", "From"], bounds))
-        status = "complete" if complete else "a bound is missing"
+        status = "complete" if complete else "a bound is missing or fails with mismatch"
     except (KeyError, FileNotFoundError, ValueError, subprocess.CalledProcessError) as error:
         body = f"The record stopped: {error}"
         complete = False
         status = "failed"
     minutes = (time.monotonic() - started) / 60
     text = (f"# clock record\n\nMade by `make record-clock` (python/record_clock.py) at commit "
-            f"{made}, on the {netlist(ROOT)}, with `signoff sim` and no mismatch, in "
+            f"{made}, on the {netlist(ROOT)}, with `signoff sim`, without mismatch except in "
+            f"section 6 ({SAMPLES} fixed-seed samples), in "
             f"{minutes:.0f} minutes. The variant decks are the committed benches with CLK "
             f"retimed, and every time of their inputs and measures moved with its CLK edge. "
             f"Status: {status}.\n\n{body}\n")

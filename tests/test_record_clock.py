@@ -179,8 +179,8 @@ def test_droop_probes_at_high_times():
     assert "from=3n to=22.5n" in line(text, ".meas tran miss_ml_min")
     assert "from=25.1n to=26.1n" in line(text, ".meas tran hit_m2_top")
     assert "from=25.6n to=35.1n" in line(text, ".meas tran hit_m2_min")
-    assert "from=3n to=6.5n" in line(text, ".meas tran ml_min_4p0")
-    assert "from=25.6n to=29.1n" in line(text, ".meas tran m2_min_4p0")
+    assert "v(xpair.x1.ml) from=3n to=6.5n" in line(text, ".meas tran ml_min_4p0")
+    assert "v(xpair.x0.m2) from=25.6n to=29.1n" in line(text, ".meas tran m2_min_4p0")
     assert "at=29.1n" in line(text, ".meas tran hit_4p0_frac")
     assert "at=6.5n" in line(text, ".meas tran miss_4p0_frac")
     assert "(max(vdd, hit_m2_top) - m2_min_4p0)*1e3" in line(text, ".meas tran m2_droop_4p0_mv")
@@ -251,3 +251,79 @@ def test_no_passing_point_is_no_bound():
     assert record_clock.greatest_passing(points[::-1]) is None
     assert record_clock.first_failing([(2.5, True)]) is None
     assert record_clock.bound_text(None, "high time").startswith("none")
+
+
+# ---------------------------------------------------------------------------
+# Bounds with mismatch
+# ---------------------------------------------------------------------------
+
+def write_runs(folder, bench, logs):
+    for point, text in logs.items():
+        run = folder / "spec" / bench / point
+        run.mkdir(parents=True)
+        (run / "run.log").write_text(text)
+
+
+def test_worst_over_samples_in_both_orders():
+    low = {"errors": 0.0, "wl_end_to_clk_ns": 0.31}
+    high = {"errors": 2.0, "wl_end_to_clk_ns": 0.62}
+    for runs in ([low, high], [high, low]):
+        assert record_clock.worst(runs, record_clock.WRITE_RULES) == {
+            "errors": 2.0, "wl_end_to_clk_ns": 0.31}
+
+
+def test_worst_leaves_out_a_figure_missing_in_one_sample():
+    runs = [{"errors": 0.0, "wl_end_to_clk_ns": 0.6}, {"errors": 0.0}]
+    found = record_clock.worst(runs, record_clock.WRITE_RULES)
+    assert found == {"errors": 0.0}
+    passed, _, reasons = record_clock.judge(found, record_clock.WRITE_RULES)
+    assert not passed and "no wl_end_to_clk_ns" in reasons
+
+
+def test_samples_grouped_by_point():
+    found = [("ss_cold_temp_-40.0_sample_1", {"a": 1.0}), ("ss_cold_temp_125.0_sample_1", {"a": 2.0}),
+             ("ss_cold_temp_-40.0_sample_12", {"a": 3.0})]
+    assert record_clock.by_point(found) == {
+        "ss_cold_temp_-40.0": [{"a": 1.0}, {"a": 3.0}], "ss_cold_temp_125.0": [{"a": 2.0}]}
+
+
+def test_droop_rules_judge_m2_and_both_match_bits():
+    rules = record_clock.droop_rules(20.0)
+    good = {"m2_droop_20p0_mv": 53.5, "hit_20p0_frac": 1.0, "miss_20p0_frac": 0.0}
+    assert record_clock.judge(good, rules)[0]
+    for name, value in (("m2_droop_20p0_mv", 121.0), ("hit_20p0_frac", 0.4),
+                        ("miss_20p0_frac", 0.6)):
+        assert not record_clock.judge({**good, name: value}, rules)[0]
+
+
+def test_sampled_bound_fails_on_one_bad_sample(tmp_path, monkeypatch):
+    monkeypatch.setattr(record_clock, "SAMPLES", 2)
+    write_runs(tmp_path, "clock_high_2p5_write_hold", {
+        "ss_cold_temp_125.0_sample_1": "errors = 0\nwl_end_to_clk_ns = 0.36\n",
+        "ss_cold_temp_125.0_sample_2": "errors = 0\nwl_end_to_clk_ns = 0.28\n"})
+    rows, passed = record_clock.sampled_rows(
+        [("Least CLK high", 2.5, tmp_path, "clock_high_2p5_write_hold", record_clock.WRITE_RULES)])
+    assert not passed
+    assert "wl_end_to_clk_ns 0.28" in rows[0][5] and rows[0][-1].startswith("fails")
+
+
+def test_sampled_bound_needs_every_sample_and_its_runs(tmp_path, monkeypatch):
+    monkeypatch.setattr(record_clock, "SAMPLES", 2)
+    write_runs(tmp_path, "clock_low_1_search", {"ss_cold_temp_-40.0_sample_1": "match_errors = 0\n"})
+    rows, passed = record_clock.sampled_rows(
+        [("Least CLK low", 1.0, tmp_path, "clock_low_1_search", record_clock.SEARCH_RULES)])
+    assert not passed and "1 of 2 samples" in rows[0][-1]
+    rows, passed = record_clock.sampled_rows(
+        [("Least CLK low", 1.0, tmp_path, "clock_low_1_write_hold", record_clock.WRITE_RULES)])
+    assert not passed and rows[0][-1].startswith("fails: no runs")
+
+
+def test_sampled_bound_passes_when_every_sample_passes(tmp_path, monkeypatch):
+    monkeypatch.setattr(record_clock, "SAMPLES", 2)
+    write_runs(tmp_path, "clock_low_1_search", {
+        "ss_cold_temp_-40.0_sample_1": "match_errors = 0\n",
+        "ss_cold_temp_-40.0_sample_2": "match_errors = 0\n"})
+    rows, passed = record_clock.sampled_rows(
+        [("Least CLK low", 1.0, tmp_path, "clock_low_1_search", record_clock.SEARCH_RULES)])
+    assert passed and rows == [["Least CLK low", "1", "clock_low_1_search", "ss_cold_temp_-40.0",
+                                "2", "match_errors 0", "passes"]]
