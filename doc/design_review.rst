@@ -249,7 +249,7 @@ circuits and benches, layout and extraction, model and logic. W1 and W2 were
 shown by runs, W3 to W5 by extraction and hand calculation, the others by
 reading. The table below gives the findings that concern the drawn word and
 the benches in the same form. W6 to W8 concern the self-test and the model
-and are not taken up yet.
+and are not taken up yet, so each stands open in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -314,8 +314,11 @@ with slack at the slow and fast corners under a 5% derate). They are run with
 ## 9. Open items
 
 signoff/pending, which CI prints, lists every part not built and every row
-not met. No part is unbuilt and every binding row is met, so it holds only
-the two stretch rows above with their best figures and attempts
-(doc/attempts/match_delay.md, doc/attempts/energy_ratio.md). Design failures met so far are described in doc/failures/, the
+not met. No part is unbuilt and every binding row is met, so it holds the
+two stretch rows above with their best figures and attempts
+(doc/attempts/match_delay.md, doc/attempts/energy_ratio.md), and the design
+review findings W6 to W8 (the self-test's single-bit misses, planted extra
+hits, and the model at points it was not fitted to), which no bench covers
+yet. Design failures met so far are described in doc/failures/, the
 attempts at rows in doc/attempts/, the records made outside CI in
 doc/records/, and the design review in doc/design_review.rst.
