@@ -90,19 +90,22 @@ samples of match_delay_samples (-40 C, sample 9), so the 2.2 ns bound leaves
 0.477 ns over the worst run. A larger load on MATCH delays it, and no other
 load is characterised. The sequencer's SDC budgets the 2.2 ns bound.
 
-The clock record (doc/records/clock.md, made at commit b7b389a on the
-extracted pair without mismatch) sweeps the high and low times at ss,
-1.08 V, -40 and 125 C and at ff, 1.32 V, 125 C. A write sets the least CLK
-high time. At 2.375 ns of CLK high the word-line pulse ended 0.242 ns
-before CLK fell at ss, 1.08 V, 125 C, which is under the 0.3 ns that the
-write_hold_slow_wl_end row holds, although the written bits were right. At
-2.5 ns it ended 0.367 ns before. A search alone passes with 1.5 ns of CLK
-high. With CLK held high for 20 ns at ff, 1.32 V, 125 C, the held M2 fell
-53.5 mV and every MATCH read correctly. No longer high time was run, so
-20 ns is given as the greatest. The least low time is the 1.0 ns
-setup of the inputs, because M2 and the replica recharge within it at ss,
-1.08 V, both ends of temperature. No upper bound on the low time was found,
-because a 20 ns precharge at ff, 1.32 V, 125 C keeps every line and MATCH.
+The clock record (doc/records/clock.md, made at commit bed6ea3 on the
+extracted pair) sweeps the high and low times without mismatch at ss,
+1.08 V, -40 and 125 C and at ff, 1.32 V, 125 C, and runs each bound again
+with 40 mismatch samples. A write sets the least CLK high time. At 2.375 ns
+of CLK high the word-line pulse ended 0.242 ns before CLK fell at ss,
+1.08 V, 125 C, which is under the 0.3 ns that the write_hold_slow_wl_end row
+holds, although the written bits were right. At 2.5 ns it ended 0.367 ns
+before, and at least 0.323 ns before over the 40 samples, 23 ps above the
+0.3 ns. A search alone passes with 1.5 ns of CLK high. With CLK held high
+for 20 ns at ff, 1.32 V, 125 C, the held M2 fell 53.5 mV, and at most
+61.8 mV over the 40 samples, and every MATCH read correctly. No longer high
+time was run, so 20 ns is given as the greatest. The least low time is the
+1.0 ns setup of the inputs, because M2 and the replica recharge within it
+at ss, 1.08 V, both ends of temperature, in every sample. No upper bound on
+the low time was found, because a 20 ns precharge at ff, 1.32 V, 125 C
+keeps every line and MATCH.
 
 ## 5. Characteristics
 

@@ -1,6 +1,6 @@
 # clock record
 
-Made by `make record-clock` (python/record_clock.py) at commit b7b389a, on the extracted cam_pair, with `signoff sim` and no mismatch, in 13 minutes. The variant decks are the committed benches with CLK retimed, and every time of their inputs and measures moved with its CLK edge. Status: complete.
+Made by `make record-clock` (python/record_clock.py) at commit bed6ea3, on the extracted cam_pair, with `signoff sim`, without mismatch except in section 6 (40 fixed-seed samples), in 31 minutes. The variant decks are the committed benches with CLK retimed, and every time of their inputs and measures moved with its CLK edge. Status: complete.
 
 ## 1. Least CLK high time
 
@@ -118,3 +118,19 @@ The bounds below follow from the runs above.
 | Greatest CLK high, ML droop included | 20 ns | the droop row's figure, ML and M2, within 120 mV at ff_hot |
 | Least CLK low | 1 ns | write_hold and search at ss_cold -40 and 125 C, 1.0 ns input setup |
 | Greatest CLK low | at least 20 ns | write_hold and search at ff_hot |
+
+## 6. Bounds with mismatch
+
+The write_hold and search variants at the least high and low times are run again at ss_cold, -40 and 125 C, and the droop variant at ff_hot, each with 40 fixed-seed mismatch samples. Each row gives the worst figures over the samples of one point, judged as above, and the droop row judges M2 and MATCH at the greatest high time.
+
+| Bound | Value (ns) | Bench | Point | Samples | Worst figures | Result |
+|---|---|---|---|---|---|---|
+| Least CLK high | 2.5 | clock_high_2p5_write_hold | ss_cold_temp_-40.0 | 40 | errors 0, wl_end_to_clk_ns 0.5704 | passes |
+| Least CLK high | 2.5 | clock_high_2p5_write_hold | ss_cold_temp_125.0 | 40 | errors 0, wl_end_to_clk_ns 0.3228 | passes |
+| Least CLK high | 2.5 | clock_high_2p5_search | ss_cold_temp_-40.0 | 40 | match_errors 0 | passes |
+| Least CLK high | 2.5 | clock_high_2p5_search | ss_cold_temp_125.0 | 40 | match_errors 0 | passes |
+| Least CLK low | 1 | clock_low_1_write_hold | ss_cold_temp_-40.0 | 40 | errors 0, wl_end_to_clk_ns 0.5709 | passes |
+| Least CLK low | 1 | clock_low_1_write_hold | ss_cold_temp_125.0 | 40 | errors 0, wl_end_to_clk_ns 0.3285 | passes |
+| Least CLK low | 1 | clock_low_1_search | ss_cold_temp_-40.0 | 40 | match_errors 0 | passes |
+| Least CLK low | 1 | clock_low_1_search | ss_cold_temp_125.0 | 40 | match_errors 0 | passes |
+| Greatest CLK high | 20 | clock_long_high_droop | ff_hot | 40 | m2_droop_20p0_mv 61.76, hit_20p0_frac 1, miss_20p0_frac 2.919e-05 | passes |
